@@ -3,7 +3,7 @@ CELLS := unitcap input_switch_msb vcm_switch cross_switch
 PYTHON := .venv/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build schematics netlists layouts signoff test venv clean
+.PHONY: all build schematics netlists layouts devices signoff test venv clean
 
 all: build signoff
 
@@ -35,6 +35,10 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/design/sampler.tcl
 	@mkdir -p build/log
 	$(MAGIC) layout/$*.tcl </dev/null >build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+# nfet_01v8 tables committed under data/nfet_01v8
+devices: .venv/installed
+	$(PYTHON) -m roavol.device --all-corners --w 10u --l 0.15u
 
 signoff: build
 	signoff run signoff/sampler.toml

@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from roavol.files import read_object
+
 TOLERANCE = 1e-9
 GRID_UM = 0.005
 NFET_W_MIN_UM = 0.42
@@ -110,16 +112,7 @@ def _check(design):
 
 def load(path) -> Design:
     path = str(path)
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DesignError(f"{path}: cannot be read ({error.strerror})") from None
-    try:
-        raw = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise DesignError(f"{path}: not valid JSON ({error.msg} at line {error.lineno})") from None
-    if not isinstance(raw, dict):
-        raise DesignError(f"{path}: the top level is not an object")
+    raw = read_object(path, DesignError)
 
     # sections
     known = list(SECTIONS) + ["about"]
