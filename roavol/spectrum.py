@@ -1,0 +1,151 @@
+"""Harmonics of the coherent record that the phase-step benches print."""
+
+import argparse
+import math
+import re
+import sys
+
+import numpy
+
+FLOOR_DB = -300.0
+ROUNDING = 1e-12
+COUNT = re.compile(r"^\s*npoints\s*=\s*(\d+)\s*$")
+HELD = re.compile(r"^\s*held_(\d+)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NOT_FINITE = re.compile(r"[-+]?(nan|inf|infinity)", re.IGNORECASE)
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def parse_record(text) -> list:
+    """The held values of a bench log, in point order. The log states its point count on an npoints line."""
+    counts = []
+    values = {}
+    for number, line in enumerate(text.split("\n"), 1):
+        if counts_line := COUNT.match(line):
+            counts.append(int(counts_line[1]))
+            continue
+        if not line.lstrip().startswith("held"):
+            continue
+        match = HELD.match(line)
+        if not match:
+            raise SpectrumError(f"line {number} is not 'held_<n> = <value>': {line.strip()!r}")
+        point, word = int(match[1]), match[2]
+        if NOT_FINITE.fullmatch(word):
+            raise SpectrumError(f"line {number}: held_{point} is {word}, not a finite number")
+        if not NUMBER.fullmatch(word):
+            raise SpectrumError(f"line {number}: held_{point} is {word!r}, not a number")
+        if point in values:
+            raise SpectrumError(f"line {number}: held_{point} is printed twice")
+        values[point] = float(word)
+
+    # count and completeness
+    if len(counts) != 1:
+        raise SpectrumError(f"the log states the point count {len(counts)} times, not once (npoints = N)")
+    points = counts[0]
+    if not values:
+        raise SpectrumError("the log holds no held_<n> line")
+    missing = [point for point in range(points) if point not in values]
+    extra = sorted(point for point in values if point >= points)
+    if missing:
+        raise SpectrumError(f"the record of {points} points lacks held_{', held_'.join(map(str, missing))}")
+    if extra:
+        raise SpectrumError(f"the record of {points} points also holds held_{', held_'.join(map(str, extra))}")
+    return [values[point] for point in range(points)]
+
+
+def folded_bin(order, tone_bin, points):
+    """The bin in 0..N/2 on which harmonic order of a tone on tone_bin lands in a record of N points."""
+    place = order * tone_bin % points
+    return min(place, points - place)
+
+
+def harmonics(record, tone_bin=1, orders=(2, 3)) -> dict:
+    """Fundamental amplitude and harmonics in dBc of a coherent record with one tone on tone_bin.
+
+    A harmonic whose bin is exactly zero, or lower than FLOOR_DB, is returned at FLOOR_DB with
+    empty[order] set, so the caller decides what an empty bin means.
+    """
+    try:
+        values = numpy.asarray(record, dtype=float)
+    except (TypeError, ValueError):
+        raise SpectrumError("the record holds a value that is not a number") from None
+    if values.ndim != 1 or values.size == 0:
+        raise SpectrumError("the record is empty")
+    if not numpy.all(numpy.isfinite(values)):
+        raise SpectrumError("the record holds a value that is not finite")
+    points = values.size
+    if isinstance(tone_bin, bool) or int(tone_bin) != tone_bin or not 0 < tone_bin < points / 2:
+        raise SpectrumError(f"tone bin {tone_bin} is not a whole number between 0 and N/2 = {points / 2:g}")
+    tone_bin = int(tone_bin)
+    for order in orders:
+        if isinstance(order, bool) or int(order) != order or order < 2:
+            raise SpectrumError(f"harmonic order {order} is not a whole number of 2 or more")
+
+    # bin plan
+    bins = {int(order): folded_bin(int(order), tone_bin, points) for order in orders}
+    for order, place in bins.items():
+        if place == 0:
+            raise SpectrumError(f"with N = {points}, harmonic {order} of bin {tone_bin} folds onto DC")
+        if 2 * place == points:
+            # Bin N/2 is real, so it keeps only the part of the harmonic in phase with the record.
+            raise SpectrumError(f"with N = {points}, harmonic {order} of bin {tone_bin} folds onto bin N/2, "
+                                "where its amplitude depends on its phase")
+        if place == tone_bin:
+            raise SpectrumError(f"with N = {points}, harmonic {order} of bin {tone_bin} folds onto the fundamental")
+        others = [other for other, there in bins.items() if other != order and there == place]
+        if others:
+            raise SpectrumError(f"with N = {points}, harmonics {order} and {others[0]} of bin {tone_bin} both fold onto bin {place}")
+
+    # amplitudes
+    spectrum = numpy.fft.rfft(values) / points
+    amplitude = numpy.abs(spectrum) * 2
+    fundamental = float(amplitude[tone_bin])
+
+    # A flat record leaves only rounding in the tone's bin.
+    if fundamental <= ROUNDING * numpy.max(numpy.abs(values)):
+        raise SpectrumError(f"bin {tone_bin} holds no tone above rounding (amplitude {fundamental:.3g})")
+    result = {
+        "points": points,
+        "tone_bin": tone_bin,
+        "fundamental": fundamental,
+        "phase": float(numpy.angle(spectrum[tone_bin])),
+        "dc": float(spectrum[0].real),
+        "bins": bins,
+        "empty": {},
+    }
+    for order, place in bins.items():
+        ratio = amplitude[place] / fundamental
+        level = 20 * math.log10(ratio) if ratio > 0 else -math.inf
+        result["empty"][order] = level <= FLOOR_DB
+        result[f"hd{order}_db"] = max(level, FLOOR_DB)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m roavol.spectrum", description="Harmonics of a phase-step bench log.")
+    parser.add_argument("log", help="ngspice log with npoints and held_<n> lines")
+    parser.add_argument("--bin", type=int, default=1, help="bin of the tone (default 1)")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.log) as log:
+            text = log.read()
+    except OSError as error:
+        print(f"spectrum error: {args.log} cannot be read ({error.strerror})", file=sys.stderr)
+        return 2
+    try:
+        result = harmonics(parse_record(text), tone_bin=args.bin)
+    except SpectrumError as error:
+        print(f"spectrum error: {args.log}: {error}", file=sys.stderr)
+        return 2
+    for order in (2, 3):
+        print(f"hd{order}_db = {result[f'hd{order}_db']:.4f}")
+        if result["empty"][order]:
+            print(f"hd{order}_empty = 1")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
