@@ -1,0 +1,44 @@
+import math
+
+import pytest
+
+from roavol import cli, phase_step
+
+POINT = {"w": "10u", "l": "0.15u", "cap": "200f", "bias": 0.5, "amp": 0.2, "fin": 100.3e6, "fall": "10p", "npoints": 16}
+
+
+@pytest.fixture(scope="module")
+def result(tmp_path_factory):
+    return phase_step.run_switch(POINT, tmp_path_factory.mktemp("switch"), corner="tt")
+
+
+def test_switch_tracks_and_holds(result):
+    harmonics = result["harmonics"]
+    assert len(result["record"]) == 16
+
+    # Charge injection raises the gain by about 2.4 % at this point, so the bound is 3 %.
+    assert abs(harmonics["fundamental"] / POINT["amp"] - 1) < 0.03, harmonics
+
+    # A sine has phase -pi/2 in the record, and a switch that tracks lags by a few time constants.
+    lag = -(harmonics["phase"] + math.pi / 2) / (2 * math.pi * POINT["fin"])
+    assert 0 < lag < 100e-12, lag
+
+
+def test_model_agrees_with_phase_steps_at_10_ps(result):
+    # The second simulation of the continuous-time part, which dominates at a 10 ps edge
+    arguments = ["--corner", "tt", "--w", "10u", "--l", "0.15u", "--cap", "200f", "--bias", "0.5", "--amp", "0.2",
+                 "--fin", "100.3e6", "--fall", "10p"]
+    predicted = cli.evaluate(cli.model_parser().parse_args(arguments))
+    simulated = result["harmonics"]
+    assert abs(predicted["hd2_db"] - simulated["hd2_db"]) < 3, (predicted["hd2_db"], simulated["hd2_db"])
+    assert abs(predicted["hd3_db"] - simulated["hd3_db"]) < 3, (predicted["hd3_db"], simulated["hd3_db"])
+
+
+def test_wrong_kit_corner_fails(tmp_path):
+    with pytest.raises(phase_step.RunError, match="nokit"):
+        phase_step.run_switch(POINT, tmp_path, corner="nokit")
+
+
+def test_unknown_parameter_fails(tmp_path):
+    with pytest.raises(phase_step.RunError, match="widht"):
+        phase_step.run_switch({"widht": "10u"}, tmp_path)
