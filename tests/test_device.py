@@ -141,7 +141,7 @@ def test_other_record_fails(corner, w, l, message):
         device.load(corner, w, l, file=device.path("tt", W, L))
 
 
-@pytest.mark.parametrize("vg, vb", [(2.12, 0.5), (1.38, 0.5), (1.8, 1.025), (1.8, -0.025)])
+@pytest.mark.parametrize("vg, vb", [(2.10 + 1e-6, 0.5), (1.40 - 1e-6, 0.5), (1.8, 1.0 + 1e-6), (1.8, -1e-6)])
 def test_point_outside_grid_fails(table, vg, vb):
     with pytest.raises(device.DeviceError, match="outside the grid"):
         table.conductance(vg, vb)
