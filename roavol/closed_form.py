@@ -2,13 +2,15 @@
 
 import sympy
 
+from roavol.model import MASKS
+
 s1, s2, s3 = sympy.symbols("s1 s2 s3")
 a1, a2, a3 = sympy.symbols("a1 a2 a3")
 conductance, capacitance, k, body, delay = sympy.symbols("g C k n a", positive=True)
+curvature = sympy.Symbol("c", real=True)
 
 FREQUENCIES = {1: s1, 2: s2, 4: s3}
 AMPLITUDES = {1: a1, 2: a2, 4: a3}
-MASKS = (1, 2, 4, 3, 5, 6, 7)
 
 
 def _multilinear(expression):
@@ -31,7 +33,7 @@ def _frequency(mask):
 
 
 def continuous():
-    """Kernels H1(s1), H2(s1, s2) and H3(s1, s2, s3) of C y' = g (x - y) - (k n / 2)(x^2 - y^2).
+    """Kernels H1(s1), H2(s1, s2) and H3(s1, s2, s3) of C y' = g (x - y) - (k n / 2)(x^2 - y^2) + (c / 6)(x^3 - y^3).
 
     The input is x = a1 e^(s1 t) + a2 e^(s2 t) + a3 e^(s3 t) and the output is
     found term by term, lower orders first (harmonic probing).
@@ -42,7 +44,8 @@ def continuous():
     for mask in MASKS:
         y = sum(_monomial(m) * solved.get(m, unknown[m]) for m in MASKS)
         derivative = sum(_monomial(m) * _frequency(m) * solved.get(m, unknown[m]) for m in MASKS)
-        equation = _multilinear(capacitance * derivative - conductance * (x - y) + k * body / 2 * (x**2 - y**2))
+        equation = _multilinear(capacitance * derivative - conductance * (x - y) + k * body / 2 * (x**2 - y**2)
+                                - curvature / 6 * (x**3 - y**3))
         coefficient = sympy.Poly(equation, a1, a2, a3).coeff_monomial(_monomial(mask))
         solved[mask] = sympy.factor(sympy.solve(coefficient, unknown[mask])[0])
     return {1: solved[1], 2: sympy.factor(solved[3] / 2), 3: sympy.factor(solved[7] / 6)}

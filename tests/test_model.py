@@ -9,11 +9,12 @@ K = 0.02
 OVERDRIVE = 0.7
 BODY = 1.2
 VHIGH = 1.8
+CURVATURE = -0.019
 CAP = 200e-15
 
 
 def switch(fall, k=K):
-    return model.Switch(k=k, overdrive=OVERDRIVE, body=BODY, vhigh=VHIGH, fall=fall)
+    return model.Switch(k=k, overdrive=OVERDRIVE, body=BODY, vhigh=VHIGH, fall=fall, curvature=CURVATURE * k / K)
 
 
 def db(ratio):
@@ -21,17 +22,18 @@ def db(ratio):
 
 
 def test_continuous_matches_small_wrc_limit():
-    # Hand calculation at w tau << 1: H2 = -e (s1 + s2) tau, H3 = -(4/3) e^2 (s1 + s2 + s3) tau
+    # Hand calculation at w tau << 1: H2 = -e (s1 + s2) tau, H3 = -(4 e^2 - c / (2 g0)) (s1 + s2 + s3) tau / 3
     amplitude, f1 = 0.05, 1e6
     tones = model.Tones(amplitude=amplitude, frequency=f1)
     result = model.single(switch(0), CAP, tones)
     tau = CAP / (K * OVERDRIVE)
     nonlinearity = BODY / (2 * OVERDRIVE)
+    cubic = amplitude**2 / 4 * (4 * nonlinearity**2 - CURVATURE / (2 * K * OVERDRIVE))
     w1, w2 = 2 * math.pi * f1, 2 * math.pi * tones.second
     assert db(result.total.hd2) == pytest.approx(db(amplitude * nonlinearity * w1 * tau), abs=0.05)
-    assert db(result.total.hd3) == pytest.approx(db((amplitude * nonlinearity) ** 2 * w1 * tau), abs=0.05)
+    assert db(result.total.hd3) == pytest.approx(db(cubic * w1 * tau), abs=0.05)
     assert db(result.total.im2) == pytest.approx(db(amplitude * nonlinearity * (w1 + w2) * tau), abs=0.05)
-    assert db(result.total.im3) == pytest.approx(db((amplitude * nonlinearity) ** 2 * (2 * w1 - w2) * tau), abs=0.05)
+    assert db(result.total.im3) == pytest.approx(db(cubic * (2 * w1 - w2) * tau), abs=0.05)
     assert result.parts["time_varying"].hd2 == 0 and result.parts["sampling"].hd3 == 0
 
 
@@ -140,7 +142,7 @@ def test_continuous_kernels_match_sympy_closed_form():
 
     kernels = closed_form.continuous()
     values = {closed_form.conductance: K * OVERDRIVE, closed_form.capacitance: CAP, closed_form.k: K,
-              closed_form.body: BODY}
+              closed_form.body: BODY, closed_form.curvature: CURVATURE}
     network = model.single_network(switch(0), CAP)
     w1, w2 = 2 * math.pi * 10e9, 2 * math.pi * 7e9
     for omegas in ((w1, w1, w1), (w1, w1, -w2)):
@@ -150,3 +152,13 @@ def test_continuous_kernels_match_sympy_closed_form():
         for order, mask, scale in ((1, 1, 1), (2, 3, 2), (3, 7, 6)):
             expected = complex(sympy.N(kernels[order].subs(at)))
             assert abs(numeric[mask] / scale / expected - 1) < 1e-9, (order, omegas)
+
+
+def test_sampling_kernels_of_sympy_match_hand_form():
+    from roavol import closed_form
+    import sympy
+
+    kernels = closed_form.sampling()
+    s1, s2, s3, a = closed_form.s1, closed_form.s2, closed_form.s3, closed_form.delay
+    assert sympy.simplify(kernels[2] + a * (s1 + s2) / 2) == 0
+    assert sympy.simplify(kernels[3] - a**2 * (s1 + s2 + s3) ** 2 / 6) == 0
