@@ -17,6 +17,11 @@ ERROR = re.compile(
     re.IGNORECASE | re.MULTILINE,
 )
 END = re.compile(r"^\.end\s*$", re.IGNORECASE | re.MULTILINE)
+MIM = re.compile(r"^mim_f\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+# Subcircuits of the bench for each choice of switch and load
+SWITCHES = {"transistor": "switch_transistor", "linear": "switch_linear"}
+LOADS = {"mim": "load_mim", "ideal": "load_ideal"}
 
 
 class RunError(RuntimeError):
@@ -33,29 +38,48 @@ def header(corner):
     return f"* switch at {corner}\n.lib {library} {chosen.process}\n.temp {chosen.temp:g}\n.param vdd={chosen.vdd:g}\n"
 
 
-def deck(params, corner="tt"):
-    """The bench with the corner's header, and each given parameter set after the bench's defaults."""
+def _choose(body, instance, choices, chosen):
+    """The bench with the subcircuit of one instance line swapped for the chosen one."""
+    if chosen not in choices:
+        raise RunError(f"{instance} is {chosen!r}, not one of {', '.join(choices)}")
+    pattern = re.compile(rf"^({instance}\s.*\s)({'|'.join(choices.values())})\s*$", re.MULTILINE)
+    lines = pattern.findall(body)
+    if len(lines) != 1:
+        raise RunError(f"{BENCH.name} has {len(lines)} {instance} lines ending in a known subcircuit, not one")
+    return pattern.sub(lambda match: match[1] + choices[chosen], body)
+
+
+def deck(params, corner="tt", switch="transistor", load="mim"):
+    """The bench with the corner's header, the chosen switch and load, and each given parameter after the bench's defaults."""
     body = BENCH.read_text().split("\n", 1)[1]
+    body = _choose(body, "xswitch", SWITCHES, switch)
+    body = _choose(body, "xload", LOADS, load)
     known = set(re.findall(r"^\.param\s+(\w+)\s*=", body, re.MULTILINE))
     for name in params:
         if name not in known:
             raise RunError(f"{name} is not a parameter of {BENCH.name} (known: {', '.join(sorted(known))})")
+    return header(corner) + with_parameters(body, params, BENCH.name)
+
+
+def with_parameters(body, params, name):
+    """A bench body with each given parameter set after its defaults, where the last .param of a name wins."""
     ends = list(END.finditer(body))
     if not ends:
-        raise RunError(f"{BENCH.name} has no .end line")
-
-    # The last .param of a name wins in ngspice.
-    settings = "".join(f".param {name} = {value!r}\n" if isinstance(value, float) else f".param {name} = {value}\n"
-                       for name, value in params.items())
-    return header(corner) + body[: ends[-1].start()] + settings + ".end\n"
+        raise RunError(f"{name} has no .end line")
+    settings = "".join(f".param {key} = {value!r}\n" if isinstance(value, float) else f".param {key} = {value}\n"
+                       for key, value in params.items())
+    return body[: ends[-1].start()] + settings + ".end\n"
 
 
-def run_switch(params: dict, folder, corner="tt") -> dict:
-    """Run the bench once at a corner and return the held record and its harmonics."""
+def simulate(text, folder, name):
+    """Run one deck in its own folder with ngspice and return its standard output and log path.
+
+    A missing ngspice, a time-out, a non-zero exit and an error line in the output all fail.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "switch.sp"
-    path.write_text(deck(params, corner))
+    path = folder / f"{name}.sp"
+    path.write_text(text)
 
     # start-up file as signoff writes it for sky130
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -69,14 +93,35 @@ def run_switch(params: dict, folder, corner="tt") -> dict:
         raise RunError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise RunError(f"ngspice did not finish {path} within {TIMEOUT_S} s") from None
-    log = folder / "switch.log"
+    log = folder / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     errors = [line.strip() for line in (result.stdout + "\n" + result.stderr).split("\n") if ERROR.search(line)]
     if result.returncode != 0 or errors:
         raise RunError(f"ngspice failed (exit code {result.returncode}) on {path}: {'; '.join(errors[:3]) or 'see ' + str(log)}")
+    return result.stdout, log
+
+
+def run_switch(params: dict, folder, corner="tt", switch="transistor", load="mim") -> dict:
+    """Run the bench once at a corner and return the held record and the MIM's capacitance.
+
+    A record of one tone also carries its harmonics.
+    """
+    stdout, log = simulate(deck(params, corner, switch, load), folder, "switch")
 
     # record
-    record = spectrum.parse_record(result.stdout)
+    record = spectrum.parse_record(stdout)
     if "npoints" in params and len(record) != int(float(params["npoints"])):
         raise RunError(f"{log} holds {len(record)} points, not the {params['npoints']} asked")
-    return {"record": record, "harmonics": spectrum.harmonics(record), "log": str(log)}
+    capacitance = MIM.findall(stdout)
+    if len(capacitance) != 1:
+        raise RunError(f"{log} states the MIM capacitance {len(capacitance)} times, not once (mim_f = C)")
+    try:
+        mim = float(capacitance[0])
+    except ValueError:
+        raise RunError(f"{log}: mim_f is {capacitance[0]!r}, not a number") from None
+    if not 0 < mim < 1e-9:
+        raise RunError(f"{log}: mim_f is {mim:g} F, not a capacitance of this bench")
+    run = {"record": record, "mim_f": mim, "log": str(log)}
+    if float(params.get("amp2", 0)) == 0:
+        run["harmonics"] = spectrum.harmonics(record, tone_bin=int(params.get("tone_bin", 1)))
+    return run

@@ -58,16 +58,11 @@ def parse_record(text) -> list:
 
 def folded_bin(order, tone_bin, points):
     """The bin in 0..N/2 on which harmonic order of a tone on tone_bin lands in a record of N points."""
-    place = order * tone_bin % points
-    return min(place, points - place)
+    return folded(order * tone_bin, points)
 
 
-def harmonics(record, tone_bin=1, orders=(2, 3)) -> dict:
-    """Fundamental amplitude and harmonics in dBc of a coherent record with one tone on tone_bin.
-
-    A harmonic whose bin is exactly zero, or lower than FLOOR_DB, is returned at FLOOR_DB with
-    empty[order] set, so the caller decides what an empty bin means.
-    """
+def _values(record):
+    """A record as a finite one-dimensional array."""
     try:
         values = numpy.asarray(record, dtype=float)
     except (TypeError, ValueError):
@@ -76,6 +71,16 @@ def harmonics(record, tone_bin=1, orders=(2, 3)) -> dict:
         raise SpectrumError("the record is empty")
     if not numpy.all(numpy.isfinite(values)):
         raise SpectrumError("the record holds a value that is not finite")
+    return values
+
+
+def harmonics(record, tone_bin=1, orders=(2, 3)) -> dict:
+    """Fundamental amplitude and harmonics in dBc of a coherent record with one tone on tone_bin.
+
+    A harmonic whose bin is exactly zero, or lower than FLOOR_DB, is returned at FLOOR_DB with
+    empty[order] set, so the caller decides what an empty bin means.
+    """
+    values = _values(record)
     points = values.size
     if isinstance(tone_bin, bool) or int(tone_bin) != tone_bin or not 0 < tone_bin < points / 2:
         raise SpectrumError(f"tone bin {tone_bin} is not a whole number between 0 and N/2 = {points / 2:g}")
@@ -122,6 +127,76 @@ def harmonics(record, tone_bin=1, orders=(2, 3)) -> dict:
         result["empty"][order] = level <= FLOOR_DB
         result[f"hd{order}_db"] = max(level, FLOOR_DB)
     return result
+
+
+def folded(place, points):
+    """A frequency in bins, folded into 0..N/2 as a real record of N points sees it."""
+    place %= points
+    return min(place, points - place)
+
+
+def intermodulation_bins(points, tone_bins):
+    """The bins of 2 f1 - f2 and 2 f2 - f1 for two tones."""
+    first, second = tone_bins
+    return folded(2 * first - second, points), folded(2 * second - first, points)
+
+
+def check_plan(points, tone_bins, order=5):
+    """Fail when a two-tone plan cannot isolate its IM3 products.
+
+    Every product a f1 + b f2 with |a| + |b| up to order, other than the IM3
+    products themselves, is folded into the record and must miss both IM3 bins.
+    The IM3 bins must also be apart and clear of DC and N/2.
+    """
+    if isinstance(points, bool) or int(points) != points or points < 4:
+        raise SpectrumError(f"a record of {points} points is not a whole number of 4 or more")
+    for place in tone_bins:
+        if isinstance(place, bool) or int(place) != place or not 0 < place < points / 2:
+            raise SpectrumError(f"tone bin {place} is not a whole number between 0 and N/2 = {points / 2:g}")
+    first, second = (int(place) for place in tone_bins)
+    if first == second:
+        raise SpectrumError(f"both tones are on bin {first}")
+    targets = intermodulation_bins(points, (first, second))
+    if targets[0] == targets[1]:
+        raise SpectrumError(f"with N = {points}, both IM3 products of bins {first} and {second} fold onto bin {targets[0]}")
+    for place in targets:
+        if place == 0 or 2 * place == points:
+            raise SpectrumError(f"with N = {points}, an IM3 product of bins {first} and {second} folds onto bin {place}, "
+                                "where its amplitude depends on its phase")
+
+    # products up to the given order
+    own = {(2, -1), (-2, 1), (-1, 2), (1, -2)}
+    for a in range(-order, order + 1):
+        for b in range(-order, order + 1):
+            if not 0 < abs(a) + abs(b) <= order or (a, b) in own:
+                continue
+            place = folded(a * first + b * second, points)
+            if place in targets:
+                product = " ".join(([f"{a} f1"] if a else []) + ([f"{'+' if b > 0 else '-'} {abs(b)} f2"] if b else []))
+                raise SpectrumError(f"with N = {points}, the product {product} of bins {first} and {second} "
+                                    f"lands on the IM3 bin {place}")
+    return targets
+
+
+def intermodulation(record, tone_bins, order=5) -> dict:
+    """IM3 in dBc of a coherent two-tone record, the worse product against the weaker tone.
+
+    An IM3 bin that is exactly zero, or lower than FLOOR_DB, is returned at FLOOR_DB with empty set.
+    """
+    values = _values(record)
+    targets = check_plan(values.size, tone_bins, order)
+
+    # amplitudes
+    amplitude = numpy.abs(numpy.fft.rfft(values) / values.size) * 2
+    tones = [float(amplitude[place]) for place in tone_bins]
+    if min(tones) <= ROUNDING * numpy.max(numpy.abs(values)):
+        raise SpectrumError(f"bins {tone_bins[0]} and {tone_bins[1]} do not both hold a tone above rounding")
+    products = [float(amplitude[place]) for place in targets]
+    ratio = max(products) / min(tones)
+    level = 20 * math.log10(ratio) if ratio > 0 else -math.inf
+    return {"points": values.size, "tone_bins": tuple(tone_bins), "tones": tones, "bins": targets,
+            "products_db": [20 * math.log10(value / min(tones)) if value > 0 else FLOOR_DB for value in products],
+            "im3_db": max(level, FLOOR_DB), "empty": level <= FLOOR_DB}
 
 
 def main(argv=None):

@@ -18,15 +18,15 @@ def db(ratio):
     return 20 * math.log10(ratio)
 
 
-@pytest.mark.parametrize("a2, a3", [(0.02, 0.005), (0.0005, 0.03)])
+@pytest.mark.parametrize("a2, a3", [(0.02, 0.005), (0.0005, 0.03), (-0.02, 0.005), (0.02, -0.005), (-0.0005, -0.03)])
 def test_polynomial_matches_hand_calculation(a2, a3):
-    # HD2 = a2 A / 2 and HD3 = a3 A^2 / 4 against a fundamental of A (1 + 3 a3 A^2 / 4)
+    # HD2 = |a2| A / 2 and HD3 = |a3| A^2 / 4 against a fundamental of A (1 + 3 a3 A^2 / 4)
     amplitude = 0.2
     result = spectrum.harmonics(polynomial_record(a2, a3, amplitude))
     fundamental = 1 + 3 * a3 * amplitude**2 / 4
     assert abs(result["fundamental"] / (amplitude * fundamental) - 1) < 1e-12
-    assert abs(result["hd2_db"] - db(a2 * amplitude / 2 / fundamental)) < 0.01
-    assert abs(result["hd3_db"] - db(a3 * amplitude**2 / 4 / fundamental)) < 0.01
+    assert abs(result["hd2_db"] - db(abs(a2) * amplitude / 2 / fundamental)) < 0.01
+    assert abs(result["hd3_db"] - db(abs(a3) * amplitude**2 / 4 / fundamental)) < 0.01
     assert result["empty"] == {2: False, 3: False}
 
 
@@ -96,3 +96,64 @@ def test_command_prints_harmonics(tmp_path, capsys):
 def test_command_fails_on_bad_log(tmp_path):
     assert spectrum.main([str(CASES / "spectrum_missing_last.txt")]) == 2
     assert spectrum.main([str(tmp_path / "absent.log")]) == 2
+
+
+def pair_record(a2, a3, points=64, bins=(1, 9), amplitudes=(0.1, 0.1), bias=0.5):
+    steps = numpy.arange(points)
+    x = sum(amplitude * numpy.cos(2 * numpy.pi * place * steps / points + 0.3 * place)
+            for amplitude, place in zip(amplitudes, bins))
+    return bias + x + a2 * x**2 + a3 * x**3
+
+
+@pytest.mark.parametrize("points, bins", [(16, (3, 5)), (16, (3, 4)), (16, (2, 6)), (16, (4, 5))])
+def test_colliding_plan_fails(points, bins):
+    # design review R4: (3, 5) and (3, 4) at N = 16. (2, 6) folds 5 f1 onto 2 f2 - f1 and (4, 5)
+    # folds 3 f1 + 2 f2 onto it.
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.check_plan(points, bins)
+
+
+@pytest.mark.parametrize("points, bins, targets", [(32, (4, 5), (3, 6)), (64, (1, 9), (7, 17))])
+def test_clear_plan_passes(points, bins, targets):
+    assert spectrum.check_plan(points, bins) == targets
+
+
+@pytest.mark.parametrize("a2, a3", [(0.02, 0.03), (-0.02, 0.03), (0.02, -0.03), (-0.02, -0.03)])
+def test_cubic_intermodulation_matches_hand_calculation(a2, a3):
+    # IM3 = (3/4) |a3| A^2 against a tone of A (1 + 9 a3 A^2 / 4)
+    amplitude = 0.1
+    result = spectrum.intermodulation(pair_record(a2, a3), (1, 9))
+    tone = 1 + 9 * a3 * amplitude**2 / 4
+    assert abs(result["im3_db"] - db(0.75 * abs(a3) * amplitude**2 / tone)) < 0.1
+    assert not result["empty"]
+
+
+@pytest.mark.parametrize("weaker", [0, 1])
+def test_intermodulation_takes_the_weaker_tone(weaker):
+    amplitudes = [0.1, 0.1]
+    amplitudes[weaker] = 0.05
+    record = pair_record(0.0, 0.0, amplitudes=amplitudes)
+    record += 1e-4 * numpy.cos(2 * numpy.pi * 7 * numpy.arange(64) / 64)
+    assert abs(spectrum.intermodulation(record, (1, 9))["im3_db"] - db(1e-4 / 0.05)) < 1e-6
+
+
+@pytest.mark.parametrize("louder", [7, 17])
+def test_intermodulation_takes_the_worse_product(louder):
+    steps = numpy.arange(64)
+    record = pair_record(0.0, 0.0)
+    for place in (7, 17):
+        record += (2e-4 if place == louder else 1e-4) * numpy.cos(2 * numpy.pi * place * steps / 64)
+    result = spectrum.intermodulation(record, (1, 9))
+    assert abs(result["im3_db"] - db(2e-4 / 0.1)) < 1e-6
+
+
+def test_empty_intermodulation_bins_are_clamped_and_flagged():
+    result = spectrum.intermodulation(pair_record(0.0, 0.0, points=32, bins=(4, 5)), (4, 5))
+    assert result["empty"]
+    assert result["im3_db"] == spectrum.FLOOR_DB
+
+
+@pytest.mark.parametrize("record", [[], [0.5] * 64, [0.5] * 63 + [math.nan], "garbled"])
+def test_intermodulation_of_bad_record_fails(record):
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.intermodulation(record, (1, 9))

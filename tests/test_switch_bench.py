@@ -9,7 +9,7 @@ POINT = {"w": "10u", "l": "0.15u", "cap": "200f", "bias": 0.5, "amp": 0.2, "fin"
 
 @pytest.fixture(scope="module")
 def result(tmp_path_factory):
-    return phase_step.run_switch(POINT, tmp_path_factory.mktemp("switch"), corner="tt")
+    return phase_step.run_switch(POINT, tmp_path_factory.mktemp("switch"), corner="tt", load="ideal")
 
 
 def test_switch_tracks_and_holds(result):

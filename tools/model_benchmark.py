@@ -26,7 +26,8 @@ def main():
         for fall in FALLS:
             params = dict(POINT, fall=fall, npoints=args.points)
             start = time.perf_counter()
-            simulated = phase_step.run_switch(params, Path(scratch) / fall, corner=args.corner)["harmonics"]
+            simulated = phase_step.run_switch(params, Path(scratch) / fall, corner=args.corner,
+                                              load="ideal")["harmonics"]
             ngspice = time.perf_counter() - start
 
             arguments = ["--corner", args.corner, "--fall", fall]
