@@ -3,7 +3,7 @@ CELLS := unitcap input_switch_msb vcm_switch cross_switch
 PYTHON := .venv/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build schematics netlists layouts devices signoff test venv clean
+.PHONY: all build schematics netlists layouts devices study signoff test venv clean
 
 all: build signoff
 
@@ -39,6 +39,12 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/design/sampler.tcl
 # nfet_01v8 tables committed under data/nfet_01v8
 devices: .venv/installed
 	$(PYTHON) -m roavol.device --all-corners --w 10u --l 0.15u
+
+# Fall-time study under study/, on the cores this make may run on. The plot is
+# drawn even when the agreement misses its bar, and make then fails.
+study: .venv/installed
+	$(PYTHON) -m roavol.study run
+	$(PYTHON) -m roavol.study agreement; status=$$?; $(PYTHON) study/plot.py && exit $$status
 
 signoff: build
 	signoff run signoff/sampler.toml
