@@ -304,7 +304,9 @@ bench.
 
 Charge injection and clock feedthrough are left out, as in the paper's own simulations. In the
 ngspice bench at a 10 ps edge they give a pedestal of -36 mV and a gain of 1.024 (run below), which
-the model does not predict. Junction capacitances are linear, taken at the bias. The Vcm switch's small
+the model does not predict. The fall-time study shows that this charge also sets the distortion
+of a single switch at slow edges and low input frequencies, where the model then reads low (fall-time
+study, agreement). Junction capacitances are linear, taken at the bias. The Vcm switch's small
 sampling error is left out. The products of the sampling instant with the time-varying frame are kept
 to third order, and every kernel assumes that tracking lasts many time constants.
 
