@@ -3,9 +3,11 @@ Fall-time study
 
 The study repeats the simulation of distortion against clock fall time of the paper on track-and-hold
 distortion (Yu, Sen and Leung), sections V and V-A, on sky130 devices. It is the evidence for where
-the model library can be trusted. Every figure below was made by ``make study`` on this tree, which
-runs ``python -m roavol.study run``, ``python -m roavol.study agreement`` and ``python study/plot.py``.
-The run took 3 min 6 s on five ngspice processes at once (13.5 CPU minutes).
+the model library can be trusted. Every figure below was made by ``make study`` on this tree, unless
+its section names another run. ``make study`` runs ``python -m roavol.study run``, ``python -m
+roavol.study agreement`` and ``python study/plot.py``. It took 2 min 25 s on the eight cores of this
+machine (15.5 CPU minutes), and it ends with an error, because the agreement misses its bar at 25.1
+MHz.
 
 Circuit
 -------

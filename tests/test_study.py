@@ -128,6 +128,13 @@ def agreement():
                          study.read_table(study.STUDY / "im3_tt.csv", study.PAIR_COLUMNS))
 
 
+def test_mim_reading_matches_model_formula():
+    # 2 fF/um2 over sides widened by 0.15 um, as for the unit capacitor
+    record = json.loads((study.STUDY / "inputs_tt.json").read_text())
+    expected = 2.0e-15 * (study.MIM_SIDE_UM + 0.15) ** 2
+    assert abs(record["mim_f"] / expected - 1) < 0.005, (record["mim_f"], expected)
+
+
 def test_committed_agreement_matches_model(agreement):
     committed = study.read_table(study.STUDY / "agreement_tt.csv", study.AGREEMENT_COLUMNS)
     assert len(committed) == len(agreement)

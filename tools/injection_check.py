@@ -158,6 +158,17 @@ class Injection:
     side: str = "mean"
 
 
+def integrate(derivative, state, spans, tolerance, point):
+    """The state at the end of consecutive spans, each with its own step limit."""
+    for first, last, step in spans:
+        solution = solve_ivp(derivative, (first, last), state, method="DOP853", rtol=tolerance, atol=1e-15,
+                             max_step=step)
+        if not solution.success:
+            raise CheckError(f"phase step {point} did not converge: {solution.message}")
+        state = solution.y[:, -1]
+    return state
+
+
 def linear_record(switch, load, injection, frequency, amplitude=AMPLITUDE, points=POINTS):
     """Held output of the linear law over one period of input phase, through the whole gate fall.
 
@@ -202,12 +213,8 @@ def linear_record(switch, load, injection, frequency, amplitude=AMPLITUDE, point
         side = x if injection.side == "input" else (x + y) / 2
         state = [y - injection.overlap * switch.vhigh / own - share * max(head - body * side, 0.0)]
 
-        for first, last, step in ((start, -switch.ramp, tau / 4), (-switch.ramp, end, switch.fall / 400)):
-            solution = solve_ivp(derivative, (first, last), state, method="DOP853", rtol=1e-12, atol=1e-15,
-                                 max_step=step)
-            if not solution.success:
-                raise CheckError(f"phase step {n} did not converge: {solution.message}")
-            state = solution.y[:, -1]
+        state = integrate(derivative, state, ((start, -switch.ramp, tau / 4), (-switch.ramp, end, switch.fall / 400)),
+                          1e-12, n)
         record.append(output(state[0], signal(end), end))
     return np.array(record)
 
@@ -324,12 +331,7 @@ def device_record(curves, load, overlap, resistance, fall, frequency, amplitude=
         state = [y - overlap * curves.vhigh / own
                  - float(curves.charge(curves.vhigh, curves.bias + (x + y) / 2)[0, 0]) / (2 * own)]
 
-        for first, last, step in ((start, 0.0, tau / 4), (0.0, fall, fall / 400)):
-            solution = solve_ivp(derivative, (first, last), state, method="DOP853", rtol=1e-10, atol=1e-15,
-                                 max_step=step)
-            if not solution.success:
-                raise CheckError(f"phase step {n} did not converge: {solution.message}")
-            state = solution.y[:, -1]
+        state = integrate(derivative, state, ((start, 0.0, tau / 4), (0.0, fall, fall / 400)), 1e-10, n)
         record.append(output(state[0], signal(fall), fall))
     return np.array(record)
 
