@@ -150,6 +150,8 @@ def check_plan(points, tone_bins, order=5):
     """
     if isinstance(points, bool) or int(points) != points or points < 4:
         raise SpectrumError(f"a record of {points} points is not a whole number of 4 or more")
+    if len(tone_bins) != 2:
+        raise SpectrumError(f"a two-tone plan has two tone bins, not {len(tone_bins)}")
     for place in tone_bins:
         if isinstance(place, bool) or int(place) != place or not 0 < place < points / 2:
             raise SpectrumError(f"tone bin {place} is not a whole number between 0 and N/2 = {points / 2:g}")

@@ -113,6 +113,13 @@ def test_colliding_plan_fails(points, bins):
         spectrum.check_plan(points, bins)
 
 
+@pytest.mark.parametrize("points, bins", [(64, (1,)), (64, (1, 9, 13)), (64, (9, 9)), (64, (0, 9)), (64, (1, 32)),
+                                          (64, (1.5, 9)), (3, (1, 2))])
+def test_garbled_plan_fails(points, bins):
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.check_plan(points, bins)
+
+
 @pytest.mark.parametrize("points, bins, targets", [(32, (4, 5), (3, 6)), (64, (1, 9), (7, 17))])
 def test_clear_plan_passes(points, bins, targets):
     assert spectrum.check_plan(points, bins) == targets
