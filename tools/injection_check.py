@@ -17,9 +17,7 @@ Cch is -(cdg + csg) of the operating point and the overlap capacitance is its cg
 import argparse
 import json
 import math
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,18 +27,14 @@ from scipy.integrate import solve_ivp
 from scipy.interpolate import CubicSpline, RectBivariateSpline
 from spicelib import RawRead
 
-from roavol import model, spectrum, study
+from roavol import device, model, phase_step, spectrum, study
 
 ROOT = Path(__file__).resolve().parent.parent
 INPUTS = ROOT / "study" / "inputs_tt.json"
 STUDY = (ROOT / "study" / "fall_time_tt.csv", ROOT / "study" / "reference_tt.csv")
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 INSTANCE = "@m.x1.msky130_fd_pr__nfet_01v8"
 READINGS = ("cgg", "cgd", "cgs", "cgb", "cdg", "csg", "cdd", "cds", "csd", "css", "cgdo", "cgso", "qd", "qs", "gds")
 PRINTED = re.compile(r"^\s*@m\.x1\.msky130_fd_pr__nfet_01v8\[(\w+)\]\s*=\s*(.*?)\s*$")
-ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|no such vector|unable to open",
-                   re.IGNORECASE | re.MULTILINE)
-TIMEOUT_S = 300
 
 AMPLITUDE = 0.2
 POINTS = 32
@@ -91,23 +85,18 @@ def run_ngspice(folder, vhigh, bias):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     levels = level_axis(bias)
-    deck = DECK.format(kit=KIT, vhigh=vhigh, bias=bias, instance=INSTANCE, gate_step=GATE_STEP,
+    try:
+        library, _ = device.models("sky130A", "tt")
+    except device.DeviceError as error:
+        raise CheckError(str(error)) from None
+    deck = DECK.format(kit=library, vhigh=vhigh, bias=bias, instance=INSTANCE, gate_step=GATE_STEP,
                        vectors=" ".join(f"{INSTANCE}[{name}]" for name in READINGS), low=levels[0],
                        high=levels[-1], level_step=LEVEL_STEP)
-    (folder / "switch.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     try:
-        result = subprocess.run(["ngspice", "-b", "switch.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    except FileNotFoundError:
-        raise CheckError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice did not finish {folder / 'switch.sp'} within {TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (folder / "switch.log").write_text(log)
-    if result.returncode != 0 or ERROR.search(log):
-        raise CheckError(f"ngspice failed (exit code {result.returncode}), see {folder / 'switch.log'}")
-    return parse_operating_point(result.stdout), folder / "sweep.raw"
+        stdout, _ = phase_step.simulate(deck, folder, "switch")
+    except phase_step.RunError as error:
+        raise CheckError(str(error)) from None
+    return parse_operating_point(stdout), folder / "sweep.raw"
 
 
 def parse_operating_point(text):
