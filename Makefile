@@ -1,13 +1,14 @@
 # Roavol build: netlists and layouts from source, then sign-off
 CELLS := unitcap input_switch_msb vcm_switch cross_switch
+SCHEMATICS := $(CELLS) sampler
 PYTHON := .venv/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build schematics netlists layouts devices study signoff test venv clean
+.PHONY: all build schematics netlists layouts sampler-views bench-parameters devices study signoff test venv clean
 
 all: build signoff
 
-build: schematics netlists layouts
+build: schematics netlists layouts bench-parameters
 
 venv: .venv/installed
 
@@ -21,7 +22,7 @@ schematics: .venv/installed design/sampler.json
 	$(PYTHON) -m roavol.schematic design/sampler.json build/cells
 
 # Netlists of the committed schematics
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(SCHEMATICS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: cells/%.sch tools/netlist.sh
 	tools/netlist.sh $* cells build/netlist
@@ -30,6 +31,20 @@ layouts: $(CELLS:%=build/gds/%.gds)
 
 build/design/sampler.tcl: design/sampler.json .venv/installed
 	$(PYTHON) -m roavol.design design/sampler.json --tcl $@
+
+# The sampler's committed schematic and netlist and its bench parameters, remade
+# from the design file. The sampler's planted faults rebuild with it, so it
+# does not wait for the Python environment.
+sampler-views:
+	$(PYTHON) -m roavol.schematic design/sampler.json cells
+	tools/netlist.sh sampler cells cells
+	$(PYTHON) -m roavol.design design/sampler.json --spice build/design/sampler.spice
+
+# Bench parameters from the design file, included by the sampler's benches
+bench-parameters: build/design/sampler.spice
+
+build/design/sampler.spice: design/sampler.json .venv/installed
+	$(PYTHON) -m roavol.design design/sampler.json --spice $@
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl build/design/sampler.tcl
 	@mkdir -p build/log

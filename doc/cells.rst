@@ -10,15 +10,16 @@ tools/netlist.sh, and signoff compares both with fresh copies on every run.
 Sizes
 -----
 
-The design file holds starting sizes until the sizer writes it. The input switches (40/0.15 per
-side) and the 1.8 um unit, about 2 pF per side with 256 units, are the plan's example. The plan
-gives no example for the rest, so we chose them. The Vcm switch has half the input width, and the
-cross switch a quarter. In the differential loop the top-plate path then has about the resistance of
-one side's input switches, and it carries no signal-dependent gate drive. The clock fall time of 100
-ps is the edge of the review's distortion runs, and the 200 ps skew is well above the turn-off level
-difference over the gate slope of such an edge (about 8 ps). The per-bit input switches take the
-width of their bit's share of the 256 units, so the MSB switch has half of the 40 um. Switches are
-split into fingers of at most ``layout.finger_w_max_um``.
+The design file holds starting sizes until the sizer writes it. The 1.8 um unit, about 2 pF per side
+with 256 units, is the plan's example, and so was the input switch of 40/0.15 per side at first. The
+plan gives no example for the Vcm and cross switches, so we chose them. With the whole sampler drawn
+in schematic, the track bench read 422 MHz at ss_hot at the top of the swing with those sizes, under
+the bandwidth row, so the input switch was widened to 60/0.15 per side and the cross switch to
+20/0.15 (Sampler schematic and benches, section Sizes). The clock fall time of 100 ps is the edge of the review's
+distortion runs, and the 200 ps skew is well above the turn-off level difference over the gate slope
+of such an edge (about 8 ps). The per-bit input switches take the width of their bit's share of the
+256 units, so the MSB switch has half of the 60 um. Switches are split into fingers of at most
+``layout.finger_w_max_um``.
 
 .. list-table::
    :header-rows: 1
@@ -31,13 +32,13 @@ split into fingers of at most ``layout.finger_w_max_um``.
      - 1.8 um by 1.8 um
    * - input_switch_msb
      - sky130_fd_pr__nfet_01v8
-     - W = 20 um in 4 fingers, L = 0.15 um
+     - W = 30 um in 6 fingers, L = 0.15 um
    * - vcm_switch
      - sky130_fd_pr__nfet_01v8
      - W = 20 um in 4 fingers, L = 0.15 um
    * - cross_switch
      - sky130_fd_pr__nfet_01v8
-     - W = 10 um in 2 fingers, L = 0.15 um
+     - W = 20 um in 4 fingers, L = 0.15 um
 
 Ports
 -----
@@ -144,62 +145,62 @@ extracted switch at five input levels. The table gives the figures in ohm from
      - 0.6 V
      - 0.7 V
    * - tt
-     - 71.2
-     - 77.5
-     - 86.7
-     - 101.7
-     - 129.5
+     - 46.2
+     - 50.3
+     - 56.5
+     - 66.4
+     - 85.0
    * - ss_hot
-     - 105.4
-     - 121.7
-     - 149.6
-     - 208.0
-     - 375.7
+     - 68.9
+     - 79.8
+     - 98.4
+     - 137.3
+     - 249.1
    * - ss_cold
-     - 79.8
-     - 94.3
-     - 122.6
-     - 198.1
-     - 587.3
-   * - ff_cold
      - 51.9
-     - 54.7
-     - 58.5
-     - 63.8
-     - 71.8
+     - 61.5
+     - 80.3
+     - 130.7
+     - 390.2
+   * - ff_cold
+     - 33.3
+     - 35.2
+     - 37.7
+     - 41.2
+     - 46.6
    * - sf_cold
-     - 58.0
-     - 62.4
-     - 69.0
-     - 79.8
-     - 100.0
+     - 37.4
+     - 40.3
+     - 44.7
+     - 51.9
+     - 65.3
    * - sf_hot
-     - 81.5
-     - 87.9
-     - 96.9
-     - 110.4
-     - 132.7
+     - 53.0
+     - 57.3
+     - 63.3
+     - 72.2
+     - 87.1
    * - fs_cold
-     - 62.0
-     - 67.7
-     - 76.8
-     - 93.1
-     - 129.4
+     - 40.0
+     - 43.8
+     - 49.9
+     - 60.7
+     - 84.9
    * - fs_hot
-     - 88.0
-     - 96.3
-     - 108.4
-     - 127.9
-     - 164.3
+     - 57.3
+     - 62.9
+     - 70.9
+     - 83.9
+     - 108.2
 
-The same command on a scratch copy of the configuration with the switch extracted in "c" reads 48.1
-to 106.0 ohm at tt and 56.5 to 563.5 ohm at ss_cold over the same levels. The plan gives 47 to 101
-ohm and 54 to 501 ohm for a 20/0.15 switch, which agrees within 13 %. The rest of the difference at
-ss_cold and 0.7 V, where the switch is close to turning off, was not traced. The "rc" figures are
-higher by about 23 ohm at every level and corner, because Magic's contact and wiring resistance has
-no corner or temperature dependence. The bench's AC reading is compared in test_benches.py with a DC
-difference of two operating points 20 uA apart on the schematic netlist at tt, and the two agree
-within 1 %.
+The same command on a scratch copy of the configuration with the switch extracted in "c" reads 32.0
+to 70.6 ohm at tt and 37.7 to 375.7 ohm at ss_cold over the same levels. The plan gives 47 to 101
+ohm and 54 to 501 ohm for a 20/0.15 switch, which is 31.3 to 67.3 ohm and 36 to 334 ohm at 30 um.
+These agree within 5 % at tt and within 12 % at ss_cold, where the rest of the difference at 0.7 V,
+with the switch close to turning off, was not traced. The "rc" figures are higher by 14 to 15 ohm at
+every level at both corners, because Magic's contact and wiring resistance has no corner or
+temperature dependence. The bench's AC reading is compared in test_benches.py with a DC difference of
+two operating points 20 uA apart on the schematic netlist at tt, and the two agree within 1 %.
 
 Sign-off
 --------

@@ -205,3 +205,80 @@ add a contact resistance of about 250 ohm um divided by the switch width, becaus
 bare device does not see it. The readings come from `signoff sim signoff/sampler.toml ron --corner
 tt` with the switch cells in "rc" and, for the "c" figure, from the same command on a scratch copy of
 the configuration with "c".
+
+Review of the sampler schematic and its benches
+-----------------------------------------------
+
+The whole sampler was first drawn in schematic with its clock generator and the tone and track
+benches. That step added bench resistors in place of the switches' "rc" extraction, bit-driver
+logic, a stretch row that carries the edge gap to its goal, and faults built as patches of the
+design file and of the generator. The proposal and its first figures were given to one reviewer
+with only the plan and the specification. The design was changed for each row below before the
+figures of the sampler document were taken.
+
+.. list-table:: Review of the sampler schematic
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - B1
+     - high
+     - The track bench read the bandwidth only at the common mode, where the input switches conduct
+       best. At the top of the swing the 40 um design read 460 MHz at ss_hot against 512 MHz at the
+       common mode.
+     - bw_mhz is the least of the readings at the common mode and with 0.2 V of offset each way.
+       The starting design missed the row then, so the input switch was widened to 60 um and the
+       cross switch to 20 um (611 MHz at ss_hot).
+     - test_track.py takes the least in every order of three readings. The track bench at the eight
+       corners.
+   * - B2
+     - high
+     - The contact lump charged 250 ohm um once a switch, half of Magic's "rc" figure for the MSB
+       switch, which would let a switch pass the row with too little width.
+     - The lump charges 250 ohm um on each terminal. It reads 16.7 ohm at 30 um against 14.2 ohm
+       that Magic's extraction adds, and is used only while the schematic stands in.
+     - test_design.py checks the lump against the hand calculation. The ron bench in "rc" and "c"
+       at tt.
+   * - B3
+     - medium
+     - Hold followed the input switches' gate alone, so with the clock order reversed the bit
+       drivers could turn on while the Vcm switch still held the top plates, and a lost sample
+       would not show in SFDR.
+     - Hold waits for both gate lines. The tone bench prints gain_db.
+     - The reversed order at the eight corners keeps the gain within 0.1 dB of the clean run.
+   * - B4
+     - medium
+     - Four nanoseconds of tracking may be under 12 time constants at the top of the swing,
+       most of all with quarter-width switches, so the quarter-width fault might be caught by the
+       start of the run rather than by distortion.
+     - No change. The start-up error is linear in the input and lands on the fundamental.
+     - The quarter-width design at ss_cold with 4 and 12 ns of tracking, 46.22 against 46.21 dB.
+   * - B5
+     - medium
+     - No linear-switch floor was run for the whole sampler, so a figure near the numerical floor
+       could not be told from a real one, most of all at ff_cold (84.8 dB).
+     - The floor run is not added. The maximum step is checked at ss_cold and ff_cold instead.
+     - 5 against 10 ps at ss_cold moves 0.004 dB, and 2 against 10 ps at ff_cold moves 0.74 dB.
+   * - B6
+     - medium
+     - The stretch row edge_gap is not in the locked specification, and a corner that did not print
+       the figure might pass unseen.
+     - The configuration says that the row only carries the figure to its goal. A tone run whose
+       post script fails also fails the sfdr row at that corner.
+     - test_tone.py fails a run with no crossing. The datasheet of part 9 must leave the row out.
+   * - B7
+     - low
+     - edge_gap_ps takes the threshold of a 10 um device, while the 0.42 um input switches turn off
+       at a higher gate level and so earlier.
+     - No change. The shift is a few picoseconds against a gap of 124 ps or more.
+     - test_tone.py runs the .op at ss_cold, 105 mV and about 8 ps at a 100 ps fall.
+   * - B8
+     - low
+     - The clock generator is sized at tt only, so the fall time and skew differ at the other
+       corners from the design file's figures that the sizer will assume.
+     - The clock bench reports both at every corner, and the sizer must use them.
+     - The clock bench at the eight corners, falls from 79 to 138 ps and skews from 137 to 294 ps.

@@ -4,9 +4,11 @@
 # design/sampler.json. Coordinates are Magic internal units of 5 nm.
 
 # Each cell is drawn in a folder of its own, so that parallel runs never
-# write the same generated device cell.
+# write the same generated device cell. The folder is emptied first, because
+# Magic loads a generated device of an earlier size that has the same name.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build]
+file delete -force [file join $build mag $cell]
 file mkdir [file join $build mag $cell] [file join $build gds]
 if {[catch {source [file join $build design sampler.tcl]} message]} {
     puts stderr "layout error: $message"

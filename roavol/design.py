@@ -13,10 +13,17 @@ TOLERANCE = 1e-9
 GRID_UM = 0.005
 NFET_W_MIN_UM = 0.42
 NFET_L_MIN_UM = 0.15
+PFET_W_MIN_UM = 0.42
 MIM_SIDE_MIN_UM = 1.0
 MIM_SIDE_MAX_UM = 30.0
 BIT_UNITS = {"b7": 128, "b6": 64, "b5": 32, "b4": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1, "term": 1}
 TOTAL_UNITS = 256
+
+# Contact resistance of each terminal of a switch, about 250 ohm um over its
+# width, which matches the 23 ohm that Magic's "rc" extraction adds to the
+# 20 um MSB switch (design review, contact resistance)
+CONTACT_OHM_UM = 250.0
+TERMINALS = 2
 
 
 class DesignError(ValueError):
@@ -36,6 +43,28 @@ class Clock:
 
 
 @dataclass(frozen=True)
+class Logic:
+    wn_um: float
+    wp_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class ClockGenerator:
+    early_wn_um: float
+    early_l_um: float
+    late_wn_um: float
+    late_l_um: float
+    delay_l_um: float
+
+
+@dataclass(frozen=True)
+class Paths:
+    trunk_ohm: float
+    top_ohm: float
+
+
+@dataclass(frozen=True)
 class Layout:
     finger_w_max_um: float
 
@@ -46,8 +75,12 @@ class Design:
     input_switch: Size
     vcm_switch: Size
     cross_switch: Size
+    bit_driver: Size
     unit_cap: Size
+    logic: Logic
     clock: Clock
+    clock_generator: ClockGenerator
+    paths: Paths
     layout: Layout
     about: str = ""
 
@@ -56,8 +89,12 @@ SECTIONS = {
     "input_switch": Size,
     "vcm_switch": Size,
     "cross_switch": Size,
+    "bit_driver": Size,
     "unit_cap": Size,
+    "logic": Logic,
     "clock": Clock,
+    "clock_generator": ClockGenerator,
+    "paths": Paths,
     "layout": Layout,
 }
 
@@ -90,10 +127,26 @@ def _at_least(path, key, value, minimum, what):
 
 def _check(design):
     path = design.path
-    for name in ("input_switch", "vcm_switch", "cross_switch"):
+    for name in ("input_switch", "vcm_switch", "cross_switch", "bit_driver"):
         switch = getattr(design, name)
         _at_least(path, f"{name}.w_um", switch.w_um, NFET_W_MIN_UM, "minimum width of nfet_01v8")
         _at_least(path, f"{name}.l_um", switch.l_um, NFET_L_MIN_UM, "minimum length of nfet_01v8")
+    transistors = {
+        "logic.wn_um": (design.logic.wn_um, NFET_W_MIN_UM, "minimum width of nfet_01v8"),
+        "logic.wp_um": (design.logic.wp_um, PFET_W_MIN_UM, "minimum width of pfet_01v8"),
+        "logic.l_um": (design.logic.l_um, NFET_L_MIN_UM, "minimum length of nfet_01v8"),
+        "clock_generator.early_wn_um": (design.clock_generator.early_wn_um, NFET_W_MIN_UM, "minimum width of nfet_01v8"),
+        "clock_generator.early_l_um": (design.clock_generator.early_l_um, NFET_L_MIN_UM, "minimum length of nfet_01v8"),
+        "clock_generator.late_wn_um": (design.clock_generator.late_wn_um, NFET_W_MIN_UM, "minimum width of nfet_01v8"),
+        "clock_generator.late_l_um": (design.clock_generator.late_l_um, NFET_L_MIN_UM, "minimum length of nfet_01v8"),
+        "clock_generator.delay_l_um": (design.clock_generator.delay_l_um, NFET_L_MIN_UM, "minimum length of nfet_01v8"),
+    }
+    for key, (value, minimum, what) in transistors.items():
+        _at_least(path, key, value, minimum, what)
+    for key in ("trunk_ohm", "top_ohm"):
+        value = getattr(design.paths, key)
+        if value < 0:
+            raise DesignError(f"{path}: paths.{key} is {value:g} ohm, negative")
     for key in ("w_um", "l_um"):
         value = getattr(design.unit_cap, key)
         _at_least(path, f"unit_cap.{key}", value, MIM_SIDE_MIN_UM, "minimum side of cap_mim_m3_1")
@@ -133,9 +186,13 @@ def load(path) -> Design:
     return design
 
 
-def input_switch_widths(design) -> dict:
-    total = design.input_switch.w_um
+def scaled_widths(total) -> dict:
+    """Widths of one switch a bit, scaled with the bit's units, never under the minimum width."""
     return {bit: max(total * units / TOTAL_UNITS, NFET_W_MIN_UM) for bit, units in BIT_UNITS.items()}
+
+
+def input_switch_widths(design) -> dict:
+    return scaled_widths(design.input_switch.w_um)
 
 
 def fingers(w, design) -> tuple:
@@ -168,6 +225,35 @@ def cells(design) -> dict:
     }
 
 
+def contact_ohm(design) -> float:
+    """Contact resistance of one side's switches, lumped in series with that side's input.
+
+    The input switches of one side are in parallel. The top-plate branch
+    between topp and topn is the cross switch beside the two Vcm switches in
+    series, and each side takes half of it.
+    """
+    per_width = TERMINALS * CONTACT_OHM_UM
+    inputs = per_width / sum(input_switch_widths(design).values())
+    cross = per_width / design.cross_switch.w_um
+    vcm = 2 * per_width / design.vcm_switch.w_um
+    return inputs + 0.5 * cross * vcm / (cross + vcm)
+
+
+def write_spice(design_path, out):
+    """The bench parameters that come from the design file, as ngspice .param lines."""
+    design = load(design_path)
+    values = {
+        "contact_ohm": contact_ohm(design),
+        "trunk_ohm": design.paths.trunk_ohm,
+        "top_ohm": design.paths.top_ohm,
+    }
+    lines = [f"* Generated from {design_path} by roavol.design. Do not edit."]
+    lines += [f".param {name} = {value:.6g}" for name, value in values.items()]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+
+
 def write_tcl(design_path, out):
     table = cells(load(design_path))
     lines = [f"# Generated from {design_path} by roavol.design. Do not edit."]
@@ -185,10 +271,13 @@ def main(argv=None):
     output = parser.add_mutually_exclusive_group(required=True)
     output.add_argument("--tcl", metavar="OUT", help="write the cell parameters as a Tcl dict")
     output.add_argument("--json", action="store_true", help="print the cell parameters as JSON")
+    output.add_argument("--spice", metavar="OUT", help="write the bench parameters as ngspice .param lines")
     args = parser.parse_args(argv)
     try:
         if args.tcl:
             write_tcl(args.design, args.tcl)
+        elif args.spice:
+            write_spice(args.design, args.spice)
         else:
             print(json.dumps(cells(load(args.design)), indent=2))
     except DesignError as error:

@@ -98,6 +98,10 @@ class Corner:
     vdd: float
     temp: float
 
+    # The fet models and the tables do not depend on these.
+    res: str = field(default="nom", compare=False)
+    cap: str = field(default="nom", compare=False)
+
 
 def corners(root=ROOT) -> dict:
     limits = Path(root) / LIMITS
@@ -110,7 +114,8 @@ def corners(root=ROOT) -> dict:
     table = {}
     for entry in raw.get("corner", []):
         try:
-            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]),
+                            str(entry.get("res", "nom")), str(entry.get("cap", "nom")))
         except (KeyError, TypeError, ValueError) as error:
             raise DeviceError(f"{limits}: a [[corner]] entry lacks or garbles {error}") from None
         table[corner.name] = corner
@@ -185,6 +190,34 @@ def models(kit, process):
     if not parameters.is_file():
         raise DeviceError(f"{library}: section {process} includes {parameters}, which does not exist")
     return library, parameters
+
+
+def section(kit, corner) -> str:
+    """The kit's model section of a corner's process with its resistor and capacitor corners, as include lines.
+
+    The combined library's process sections load nominal resistors and
+    capacitors, so a corner with res or cap high or low swaps those files.
+    """
+    library, _ = models(kit, corner.process)
+    text = re.search(rf"^\.lib\s+{re.escape(corner.process)}\s*$(.*?)^\.endl", library.read_text(),
+                     re.MULTILINE | re.DOTALL).group(1)
+    rescap = {"nom": "typical", "high": "high", "low": "low"}
+    for name, value in (("res", corner.res), ("cap", corner.cap)):
+        if value not in rescap:
+            raise DeviceError(f"corner {corner.name}: {name} is {value!r}, not nom, high or low")
+    text = text.replace("parameters_res_nom", f"parameters_res_{corner.res}")
+    text = text.replace("parameters_cap_nom", f"parameters_cap_{corner.cap}")
+    text = text.replace("res_typical__cap_typical", f"res_{rescap[corner.res]}__cap_{rescap[corner.cap]}")
+    lines = []
+    for line in text.strip().split("\n"):
+        include = re.match(r"^\.include\s+\"?([^\s\"]+)\"?", line)
+        if include:
+            path = library.parent / include.group(1)
+            if not path.is_file():
+                raise DeviceError(f"{library}: corner {corner.name} needs {path}, which does not exist")
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def ngspice_version():

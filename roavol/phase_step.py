@@ -29,13 +29,17 @@ class RunError(RuntimeError):
 
 
 def header(corner):
-    """Models, temperature and supply of a signoff corner."""
+    """Models, temperature and supply of a signoff corner, its resistor and capacitor corners included."""
     try:
         chosen = device.corner_named(corner)
-        library, _ = device.models("sky130A", chosen.process)
+        if chosen.res == chosen.cap == "nom":
+            library, _ = device.models("sky130A", chosen.process)
+            models = f".lib {library} {chosen.process}\n"
+        else:
+            models = device.section("sky130A", chosen)
     except device.DeviceError as error:
         raise RunError(str(error)) from None
-    return f"* switch at {corner}\n.lib {library} {chosen.process}\n.temp {chosen.temp:g}\n.param vdd={chosen.vdd:g}\n"
+    return f"* run at {corner}\n{models}.temp {chosen.temp:g}\n.param vdd={chosen.vdd:g}\n"
 
 
 def _choose(body, instance, choices, chosen):

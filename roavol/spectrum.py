@@ -10,7 +10,6 @@ import numpy
 FLOOR_DB = -300.0
 ROUNDING = 1e-12
 COUNT = re.compile(r"^\s*npoints\s*=\s*(\d+)\s*$")
-HELD = re.compile(r"^\s*held_(\d+)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 NOT_FINITE = re.compile(r"[-+]?(nan|inf|infinity)", re.IGNORECASE)
 
@@ -19,26 +18,27 @@ class SpectrumError(ValueError):
     pass
 
 
-def parse_record(text) -> list:
-    """The held values of a bench log, in point order. The log states its point count on an npoints line."""
+def parse_record(text, name="held") -> list:
+    """The values name_<n> of a bench log, in point order. The log states its point count on an npoints line."""
+    pattern = re.compile(rf"^\s*{name}_(\d+)\s*=\s*(\S+)\s*$")
     counts = []
     values = {}
     for number, line in enumerate(text.split("\n"), 1):
         if counts_line := COUNT.match(line):
             counts.append(int(counts_line[1]))
             continue
-        if not line.lstrip().startswith("held"):
+        if not re.match(rf"\s*{name}_", line):
             continue
-        match = HELD.match(line)
+        match = pattern.match(line)
         if not match:
-            raise SpectrumError(f"line {number} is not 'held_<n> = <value>': {line.strip()!r}")
+            raise SpectrumError(f"line {number} is not '{name}_<n> = <value>': {line.strip()!r}")
         point, word = int(match[1]), match[2]
         if NOT_FINITE.fullmatch(word):
-            raise SpectrumError(f"line {number}: held_{point} is {word}, not a finite number")
+            raise SpectrumError(f"line {number}: {name}_{point} is {word}, not a finite number")
         if not NUMBER.fullmatch(word):
-            raise SpectrumError(f"line {number}: held_{point} is {word!r}, not a number")
+            raise SpectrumError(f"line {number}: {name}_{point} is {word!r}, not a number")
         if point in values:
-            raise SpectrumError(f"line {number}: held_{point} is printed twice")
+            raise SpectrumError(f"line {number}: {name}_{point} is printed twice")
         values[point] = float(word)
 
     # count and completeness
@@ -46,13 +46,13 @@ def parse_record(text) -> list:
         raise SpectrumError(f"the log states the point count {len(counts)} times, not once (npoints = N)")
     points = counts[0]
     if not values:
-        raise SpectrumError("the log holds no held_<n> line")
+        raise SpectrumError(f"the log holds no {name}_<n> line")
     missing = [point for point in range(points) if point not in values]
     extra = sorted(point for point in values if point >= points)
     if missing:
-        raise SpectrumError(f"the record of {points} points lacks held_{', held_'.join(map(str, missing))}")
+        raise SpectrumError(f"the record of {points} points lacks {name}_{f', {name}_'.join(map(str, missing))}")
     if extra:
-        raise SpectrumError(f"the record of {points} points also holds held_{', held_'.join(map(str, extra))}")
+        raise SpectrumError(f"the record of {points} points also holds {name}_{f', {name}_'.join(map(str, extra))}")
     return [values[point] for point in range(points)]
 
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -56,3 +57,26 @@ def test_unit_matches_model_formula(tmp_path):
     unit = simulate(tmp_path, "unitcap", "unitcap", bench("unitcap"))["unit_ff"]
     expected = 2.0 * (size["w"] + 0.15) * (size["l"] + 0.15)
     assert abs(unit / expected - 1) < 0.005, (unit, expected)
+
+
+def test_bandwidth_matches_hand_calculation(tmp_path):
+    # At the common mode, one side's loop: the input switches in parallel, half of the top-plate
+    # branch (the cross switch beside two Vcm switches in series), and the
+    # bench's series resistance, into 256 units. Every switch's resistance is
+    # scaled by width from the MSB input switch's ron at 0.4 V.
+    loaded = design.load(ROOT / "design" / "sampler.json")
+    msb = design.input_switch_widths(loaded)["b7"]
+    ron = simulate(tmp_path, "ron", "input_switch_msb", bench("ron"))["ron_400mv_ohm"]
+    unit = simulate(tmp_path, "unitcap", "unitcap", bench("unitcap"))["unit_ff"] * 1e-15
+    inputs = ron * msb / sum(design.input_switch_widths(loaded).values())
+    cross = ron * msb / loaded.cross_switch.w_um
+    vcm = 2 * ron * msb / loaded.vcm_switch.w_um
+    series = design.contact_ohm(loaded) + loaded.paths.trunk_ohm + loaded.paths.top_ohm
+    resistance = inputs + 0.5 * cross * vcm / (cross + vcm) + series
+    expected = 1 / (2 * math.pi * resistance * 256 * unit) / 1e6
+
+    parameters = tmp_path / "sampler_parameters.spice"
+    design.write_spice(ROOT / "design" / "sampler.json", parameters)
+    body = bench("track").replace("$ROOT/build/design/sampler.spice", str(parameters))
+    measured = simulate(tmp_path, "track", "sampler", body)["bw_centre_mhz"]
+    assert abs(measured / expected - 1) < 0.10, (measured, expected)

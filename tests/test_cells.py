@@ -4,8 +4,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["unitcap", "input_switch_msb", "vcm_switch", "cross_switch"]
+CELLS = ["unitcap", "input_switch_msb", "vcm_switch", "cross_switch", "sampler"]
 
 
 def netlist(cell, schdir, outdir, home, path=None):
@@ -25,11 +27,12 @@ def test_schematics_match_design(tmp_path):
         assert (tmp_path / f"{cell}.sch").read_text() == expected, f"cells/{cell}.sch is stale: regenerate it"
 
 
-def test_netlist_matches_committed(tmp_path):
-    result = netlist("input_switch_msb", "cells", tmp_path, tmp_path / "home")
+@pytest.mark.parametrize("cell", ["input_switch_msb", "sampler"])
+def test_netlist_matches_committed(tmp_path, cell):
+    result = netlist(cell, "cells", tmp_path, tmp_path / "home")
     assert result.returncode == 0, f"tools/netlist.sh failed: {result.stderr}"
-    expected = (ROOT / "cells" / "input_switch_msb.spice").read_text()
-    assert (tmp_path / "input_switch_msb.spice").read_text() == expected
+    expected = (ROOT / "cells" / f"{cell}.spice").read_text()
+    assert (tmp_path / f"{cell}.spice").read_text() == expected
 
 
 def test_netlist_without_xschem_fails(tmp_path):

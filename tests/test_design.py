@@ -27,6 +27,10 @@ def run(*args):
         ("fall_zero", "clock.fall_ps is 0 ps, not positive"),
         ("skew_zero", "clock.skew_ps is 0 ps, not positive"),
         ("finger_under_min", "layout.finger_w_max_um is 0.419 um, under the 0.42 um"),
+        ("driver_under_min", "bit_driver.w_um is 0.419 um, under the 0.42 um minimum width of nfet_01v8"),
+        ("logic_under_min", "logic.wp_um is 0.419 um, under the 0.42 um minimum width of pfet_01v8"),
+        ("delay_under_min", "clock_generator.delay_l_um is 0.149 um, under the 0.15 um minimum length"),
+        ("path_negative", "paths.trunk_ohm is -0.001 ohm, negative"),
         ("missing_key", "cross_switch.l_um is missing"),
         ("missing_section", "clock is missing"),
         ("unknown_key", "input_switch.w_umm is an unknown key"),
@@ -58,15 +62,15 @@ def test_values_at_limits_pass():
 
 def test_shipped_design_loads():
     loaded = design.load(SHIPPED)
-    assert loaded.input_switch == design.Size(w_um=40.0, l_um=0.15)
+    assert loaded.input_switch == design.Size(w_um=60.0, l_um=0.15)
     assert loaded.layout.finger_w_max_um == 5.0
 
 
 def test_input_switch_widths():
     widths = design.input_switch_widths(design.load(SHIPPED))
     assert list(widths) == ["b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "term"]
-    assert widths["b7"] == 20.0
-    assert widths["b2"] == 0.625
+    assert widths["b7"] == 30.0
+    assert widths["b2"] == 0.9375
     assert widths["b0"] == widths["term"] == 0.42
 
 
@@ -86,8 +90,8 @@ def test_fingers_under_min_width_fail():
 def test_cells():
     table = design.cells(design.load(SHIPPED))
     assert table["unitcap"] == {"w": 1.8, "l": 1.8}
-    assert table["input_switch_msb"] == {"w": 20.0, "wf": 5.0, "nf": 4, "l": 0.15}
-    assert table["cross_switch"] == {"w": 10.0, "wf": 5.0, "nf": 2, "l": 0.15}
+    assert table["input_switch_msb"] == {"w": 30.0, "wf": 5.0, "nf": 6, "l": 0.15}
+    assert table["cross_switch"] == {"w": 20.0, "wf": 5.0, "nf": 4, "l": 0.15}
 
 
 def test_command_line_tcl(tmp_path):
@@ -96,7 +100,7 @@ def test_command_line_tcl(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = out.read_text().splitlines()
     assert lines[0] == "# Generated from design/sampler.json by roavol.design. Do not edit."
-    assert "dict set design input_switch_msb nf 4" in lines
+    assert "dict set design input_switch_msb nf 6" in lines
     assert len(lines) == 1 + 14
 
 
@@ -111,3 +115,21 @@ def test_command_line_bad_file_exits_2():
     assert result.returncode == 2
     assert result.stderr.startswith("design error: ")
     assert "input_switch.w_um" in result.stderr
+
+
+def test_contact_resistance_matches_hand_calculation():
+    # 250 ohm um on each terminal over the 60.37125 um of one side's input
+    # switches, plus half of the cross switch (25 ohm) beside two Vcm switches
+    # in series (50 ohm)
+    loaded = design.load(SHIPPED)
+    assert sum(design.input_switch_widths(loaded).values()) == pytest.approx(60.37125)
+    assert design.contact_ohm(loaded) == pytest.approx(500 / 60.37125 + 0.5 * 25 * 50 / 75, rel=1e-9)
+
+
+def test_command_line_spice(tmp_path):
+    out = tmp_path / "bench" / "sampler.spice"
+    result = run("design/sampler.json", "--spice", out)
+    assert result.returncode == 0, result.stderr
+    lines = out.read_text().splitlines()
+    assert lines[0] == "* Generated from design/sampler.json by roavol.design. Do not edit."
+    assert lines[1:] == [".param contact_ohm = 16.6154", ".param trunk_ohm = 5", ".param top_ohm = 5"]

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -42,3 +43,23 @@ def test_wrong_kit_corner_fails(tmp_path):
 def test_unknown_parameter_fails(tmp_path):
     with pytest.raises(phase_step.RunError, match="widht"):
         phase_step.run_switch({"widht": "10u"}, tmp_path)
+
+
+@pytest.mark.parametrize("corner, files", [
+    ("ss_hot", ["parameters_fet_ss", "parameters_res_high", "parameters_cap_high", "res_high__cap_high__lin"]),
+    ("ff_cold", ["parameters_fet_ff", "parameters_res_low", "parameters_cap_low", "res_low__cap_low__lin"]),
+])
+def test_header_takes_the_corner_resistors_and_capacitors(corner, files):
+    text = phase_step.header(corner)
+    for name in files:
+        assert name in text, name
+    assert "_nom" not in text and "typical" not in text
+
+
+def test_header_of_nominal_corner_uses_the_process_section():
+    assert re.search(r"^\.lib \S+sky130\.lib\.spice tt$", phase_step.header("tt"), re.MULTILINE)
+
+
+def test_header_of_unknown_corner_fails():
+    with pytest.raises(phase_step.RunError, match="nokit"):
+        phase_step.header("nokit")

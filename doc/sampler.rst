@@ -1,0 +1,511 @@
+Sampler schematic and benches
+=============================
+
+The differential bottom-plate sampler is drawn as one flat schematic of kit devices, with its clock
+generator and bit drivers. The tone, track and clock benches run on its netlist at the eight locked
+corners, and signoff holds the SFDR and bandwidth rows on the schematic until the layout exists.
+
+Design
+------
+
+Each side holds 256 cap_mim_m3_1 units of 1.8 um by 1.8 um, grouped by bit as 128, 64, 32, 16, 8,
+4, 2 and 1 units and one terminating unit. The top plates of one side form topp or topn. Each group
+has its own bottom plate, one input switch from inp or inn, a bit driver to vrefp and one to vrefn.
+The terminating unit has only the driver to vrefn. Two Vcm switches tie the top plates to vcm and
+the cross switch joins them. All switches are nfet_01v8 with their body on vss.
+
+.. list-table:: Devices of one design point, from design/sampler.json
+   :header-rows: 1
+
+   * - part
+     - size
+     - gate
+   * - input switches
+     - 60/0.15 um per side in all, each group's share of the 256 units, never under 0.42 um
+       (30, 15, 7.5, 3.75, 1.875, 0.94, 0.47, 0.42 and 0.42 um)
+     - gate_input, the late edge
+   * - Vcm switches
+     - 20/0.15 um each
+     - gate_vcm, the early edge
+   * - cross switch
+     - 20/0.15 um
+     - gate_vcm
+   * - bit drivers
+     - 20/0.15 um per reference and side in all, scaled like the input switches
+     - up and down lines of the driver logic
+   * - logic
+     - n 0.42/0.15 um, p 0.84/0.15 um, NOR p devices widened by the stack height
+     - 
+
+The sampled value is read on topp minus topn after both switches have opened and every driver has
+taken its bottom plate to vrefn. It equals minus the sampled input times the charge-sharing gain.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - inp, inn
+     - in
+     - differential input
+   * - vcm
+     - in
+     - top-plate common mode
+   * - vrefp, vrefn
+     - in
+     - references of the bit drivers
+   * - topp, topn
+     - in and out
+     - top plates, to the comparator
+   * - clk
+     - in
+     - sample clock, high while tracking
+   * - dp[7:0], dn[7:0]
+     - in
+     - bits of the p and n arrays, 1 takes the bottom plate to vrefp, ignored while tracking
+   * - vdd, vss
+     - supply
+     - 
+
+The top plates are drawn as input and output pins, because xschem reads an output pin that only kit
+devices touch as undriven.
+
+Clock generator
+---------------
+
+The early edge is clk through two inverters to gate_vcm. The late edge is clk through two delay
+inverters with long channels, a pre-driver and a final driver to gate_input. Each pre-driver is a
+quarter of its final driver, and every p device is twice its n device. The strength W/L of each
+final driver sets the fall time at its gate net, and the channel length of the delay inverters sets
+the skew. ``python -m roavol.clock design/sampler.json --write`` finds these three sizes by the
+secant method on the clock bench at tt, run on the whole sampler's netlist so that every gate sees
+its real load, and writes them into the design file. A driver weaker than the minimum width allows
+is lengthened. The fall time is taken from 90 % to 10 % of the supply and the skew between the
+half-supply crossings of the two gates.
+
+.. list-table:: Clock generator of the design point
+   :header-rows: 1
+
+   * - device
+     - n device W/L (um)
+   * - early driver
+     - 2.965/0.15
+   * - late driver
+     - 5.72/0.15
+   * - delay inverters
+     - 0.42/0.325
+
+The bit drivers are off while tracking and follow dp and dn in hold. Hold is a NOR of clk and of
+both gate lines, each delayed by two inverters, so the drivers turn on two gate delays after the
+later of the two edges and turn off as soon as clk rises. Each bit has an inverter on its input and
+two NOR gates of hold_bar, one for the line to vrefp and one for the line to vrefn. A test runs the
+operating points with clk high and low and checks the driver lines.
+
+Views
+-----
+
+``python -m roavol.schematic design/sampler.json cells`` writes cells/sampler.sch from the device
+list of roavol.sampler, and ``tools/netlist.sh sampler cells cells`` netlists it with xschem into
+cells/sampler.spice. ``make sampler-views`` runs both and writes the bench parameters. Both files
+are generated and say so. signoff rebuilds them and compares them with the committed copies.
+
+Benches
+-------
+
+The benches feed the sampler from bench sources at vcm 0.4 V, vrefp 0.6 V and vrefn 0.2 V, with the
+input at a 0.4 V common mode. The schematic has no contact or wiring resistance, and signoff's
+schematic item simulates the switches' schematics rather than their "rc" extractions. Each bench
+therefore puts three named resistors in series with each input until the layout exists. These are
+the contact resistance of the switches, lumped, and the budgets of the shared input trunk and of the
+top-plate path (design review S2). The values come from the design file through
+build/design/sampler.spice, which the benches include.
+
+.. list-table:: Series resistance of each input
+   :header-rows: 1
+
+   * - element
+     - value
+     - source
+   * - rcontact
+     - 16.6 ohm
+     - 250 ohm um on each terminal over one side's 60.4 um of input switches, plus half of the
+       top-plate branch, the cross switch beside the two Vcm switches in series
+   * - rtrunk
+     - 5 ohm
+     - budget of the input trunk at res_high and 125 C (design file, paths)
+   * - rtop
+     - 5 ohm
+     - budget of the top-plate path at res_high and 125 C (design file, paths)
+
+The scaled groups share one RC, so one lumped contact resistance in the trunk gives the loop of one
+contact resistance per switch. The 0.42 um groups hold four of the 256 units and settle faster. The
+top-plate budget sits in series with the input rather than between the grid and the Vcm switch,
+which charges it to the whole loop. Magic's "rc" extraction of the 30 um MSB switch adds 14.2 ohm at
+tt and 0.4 V over the "c" one (Sampler cells, on-resistance), against 16.7 ohm from the lump's
+figure at that width, so the lump is on the safe side.
+
+The tone bench (benches/tone.sp) is the phase-step method of the paper on track-and-hold distortion
+(Yu, Sen and Leung), section V-A. Each of N runs tracks a tone at fin = fs (1 + k / N) with fs = 20
+MS/s for 4 ns, lets clk fall in 50 ps, and reads the top plates 2 ns later with every bit at 0. The
+tone's phase at the clock edge is 2 pi k n / N in run n. The short form has N = 16 and k = 3, with a
+maximum step of 10 ps, in one ngspice process. The input is 0.8 Vppd. roavol.tone reads the record
+and prints the figures below. It fails on a missing or garbled log or edge file, a missing point and
+a record without a tone.
+
+.. list-table:: Figures of the tone bench
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - sfdr_db
+     - fundamental against the largest other bin but DC, bin N/2 counted once
+   * - hd2_db, hd3_db
+     - second and third harmonic of the differential record in dBc, an empty bin at -300 dB
+   * - hd2_side_db
+     - the worse HD2 of the topp and topn records alone
+   * - gain_db
+     - fundamental of the differential record against the 0.4 V differential input peak
+   * - edge_gap_ps
+     - time from gate_vcm falling through 0.4 V plus Vt to gate_input falling through 0.6 V plus Vt
+
+Each Vt is the threshold of nfet_01v8 at the corner with its gate at the corner's supply and its
+channel at 0.4 or 0.6 V, read from the device tables of the model library (10/0.15 um). A reversed
+clock order reads negative. On the schematic each gate line is one net, so the far and near ends of
+design review A5 wait for the layout.
+
+The track bench (benches/track.sp) holds clk high and runs an AC analysis from the differential
+source to the difference of the two sides' voltages across their capacitors, each the units'
+weighted mean of bottom plate minus top plate. It reads the -3 dB frequency at the common mode and
+with a DC offset of 0.2 V and -0.2 V on inp, the opposite on inn. roavol.track prints the least of
+the three as bw_mhz, so the row holds the bandwidth at the worst level of the swing. The clock bench
+(benches/clock.sp) holds the input at its common mode, lets clk fall once, and prints both fall
+times, the skew and edge_gap_ps through roavol.tone.
+
+Results at the eight corners
+----------------------------
+
+The tone, track and clock figures come from ``signoff sim signoff/sampler.toml tone``, ``... track``
+and ``... clock`` on the design point above. signoff runs the corners of one command side by side.
+
+.. list-table:: Tone bench, N = 16
+   :header-rows: 1
+
+   * - corner
+     - sfdr_db
+     - hd2_db
+     - hd3_db
+     - hd2_side_db
+     - gain_db
+     - edge_gap_ps
+   * - tt
+     - 75.17
+     - -100.2
+     - -75.17
+     - -60.96
+     - -0.132
+     - 182.3
+   * - ss_hot
+     - 61.55
+     - -99.8
+     - -61.55
+     - -50.44
+     - -0.126
+     - 265.1
+   * - ss_cold
+     - 58.92
+     - -103.3
+     - -58.92
+     - -50.13
+     - -0.122
+     - 259.1
+   * - ff_cold
+     - 84.77
+     - -100.5
+     - -84.77
+     - -67.46
+     - -0.141
+     - 124.0
+   * - sf_cold
+     - 77.62
+     - -103.0
+     - -77.62
+     - -63.73
+     - -0.111
+     - 179.4
+   * - sf_hot
+     - 76.74
+     - -100.3
+     - -76.74
+     - -60.90
+     - -0.118
+     - 196.2
+   * - fs_cold
+     - 73.52
+     - -100.0
+     - -73.52
+     - -60.71
+     - -0.144
+     - 167.2
+   * - fs_hot
+     - 73.15
+     - -96.9
+     - -73.15
+     - -58.51
+     - -0.153
+     - 194.7
+
+HD3 sets the SFDR at every corner. The differential HD2 lies near -100 dB, where the two sides
+cancel, and no claim is made on it. The gain of -0.11 to -0.15 dB is the charge sharing with the
+junctions on the top plates.
+
+.. list-table:: Track and clock benches
+   :header-rows: 1
+
+   * - corner
+     - bw at 0.4 V (MHz)
+     - bw at +0.2 V (MHz)
+     - bw_mhz
+     - fall of gate_vcm (ps)
+     - fall of gate_input (ps)
+     - skew (ps)
+   * - tt
+     - 1170
+     - 1133
+     - 1133
+     - 100.2
+     - 99.6
+     - 200.5
+   * - ss_hot
+     - 671
+     - 611
+     - 611
+     - 138.3
+     - 137.7
+     - 293.7
+   * - ss_cold
+     - 826
+     - 706
+     - 706
+     - 107.2
+     - 105.7
+     - 287.6
+   * - ff_cold
+     - 1841
+     - 1818
+     - 1818
+     - 80.1
+     - 79.3
+     - 136.9
+   * - sf_cold
+     - 1364
+     - 1326
+     - 1326
+     - 89.8
+     - 88.6
+     - 196.4
+   * - sf_hot
+     - 1067
+     - 1042
+     - 1042
+     - 114.6
+     - 114.9
+     - 215.3
+   * - fs_cold
+     - 1282
+     - 1228
+     - 1227
+     - 91.0
+     - 89.8
+     - 185.4
+   * - fs_hot
+     - 992
+     - 958
+     - 958
+     - 120.4
+     - 120.3
+     - 215.2
+
+The readings at -0.2 V differ from those at +0.2 V by less than 0.1 MHz. The clock generator was
+sized at tt only, so the fall time runs from 79 ps at ff_cold to 138 ps at ss_hot and the skew from
+137 to 294 ps. The sizer must use these figures rather than the design file's 100 and 200 ps at the
+other corners.
+
+Sizes
+-----
+
+The plan's starting sizes, a 40/0.15 um input switch per side and a 10/0.15 um cross switch, read a
+bw_mhz of 422 MHz at ss_hot and 489 MHz at ss_cold with the contact resistance on both terminals,
+under the 500 MHz row. The same bench on the design with the input switch at 60 um and the cross
+switch at 20 um read 611 and 705 MHz, and on 80 um and 30 um read 822 and 942 MHz. These runs used
+roavol.clock's netlist of each trial design with the track bench at the two corners. We took 60 um
+and 20 um as the design point until the sizer chooses, and sized the clock generator again for them.
+
+Checks of the benches
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - run
+     - result
+   * - maximum step
+     - ``signoff sim signoff/sampler.toml tone --corner ss_cold --at maxstep=5p,10p``, and at ff_cold
+       with 2p and 10p
+     - ss_cold moves by 0.004 dB. ff_cold moves by 0.74 dB, from 85.51 to 84.77 dB, 35 dB above the
+       row.
+   * - tracking time
+     - ``--at track=4n,6n`` at ss_cold on the 40 um design, and ``--at track=4n,12n`` at ss_cold with
+       the quarter-width switches
+     - no change over 0.01 dB in either
+   * - readout time
+     - ``--at readout=2n,4n`` at ss_cold on the 40 um design
+     - 0.003 dB
+   * - short form against N = 64
+     - ``.venv/bin/python tools/tone_runs.py long`` at tt, N = 16 on bin 3 against N = 64 on bin 11
+     - 75.17 against 75.26 dB
+   * - bandwidth against 1/(2 pi R C)
+     - test_benches.py, at tt, with R from the ron bench scaled by width and C from the unitcap bench
+     - within 10 % at the common mode
+   * - figures of the post scripts
+     - test_tone.py and test_track.py, on a memoryless polynomial with known HD2 and HD3, synthetic
+       edges and three bandwidths in every order
+     - pass
+   * - threshold of the narrowest input switch
+     - test_tone.py, an .op at ss_cold of 0.42 and 10 um devices with the channel at 0.6 V
+     - the 0.42 um switch turns off at a gate level 105 mV higher, which shortens its edge gap by
+       about 8 ps at a 100 ps fall
+
+The linear-switch floor of the plan was run for the single switch of the fall-time study, not for
+the whole sampler. The step and tracking checks above stand in for it here.
+
+Design review R1, clock order
+-----------------------------
+
+tests/faults/clock_order.patch makes the early driver drive the input switches and the late driver
+the Vcm and cross switches. The table compares the patched design, built with ``make sampler-views``
+in a copy of the project and run with ``signoff sim signoff/sampler.toml tone``, with the clean run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sfdr_db clean
+     - sfdr_db reversed
+     - hd2_side_db clean
+     - hd2_side_db reversed
+     - edge_gap_ps clean
+     - edge_gap_ps reversed
+   * - tt
+     - 75.17
+     - 67.88
+     - -60.96
+     - -52.07
+     - 182.3
+     - -167.2
+   * - ss_hot
+     - 61.55
+     - 59.15
+     - -50.44
+     - -45.51
+     - 265.1
+     - -264.8
+   * - ss_cold
+     - 58.92
+     - 56.92
+     - -50.13
+     - -45.82
+     - 259.1
+     - -280.1
+
+The reversed order costs 2 to 7 dB of SFDR and 4 to 9 dB of single-sided HD2, but SFDR stays above
+the 50 dB row at every corner, least 56.92 dB at ss_cold. The fault clock_order_distortion is
+therefore a listed miss. The edge gap turns negative at every corner, from -100.6 ps at ff_cold to
+-280.1 ps at ss_cold, and the gain stays within 0.1 dB of the clean run, so the sample is kept.
+
+Design review R2, quarter-width input switches
+----------------------------------------------
+
+tests/faults/input_switch_quarter.patch sets the input switches' total to 15 um, so each group is a
+quarter of its width or 0.42 um. The figures come from the same commands in a patched copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sfdr_db
+     - bw_mhz
+   * - tt
+     - 63.61
+     - 492
+   * - ss_hot
+     - 49.84
+     - 240
+   * - ss_cold
+     - 46.22
+     - 265
+   * - ff_cold
+     - 75.86
+     - 836
+   * - sf_cold
+     - 66.17
+     - 578
+   * - sf_hot
+     - 65.79
+     - 458
+   * - fs_cold
+     - 60.66
+     - 512
+   * - fs_hot
+     - 61.31
+     - 408
+
+SFDR falls under 50 dB at ss_hot and ss_cold and the bandwidth under 500 MHz at six corners, so
+both entries catch the fault.
+
+Design review R5, fall time at a fixed skew
+-------------------------------------------
+
+SWEEP
+
+Sign-off
+--------
+
+``signoff run signoff/sampler.toml`` holds the sfdr, sfdr_stretch and bandwidth rows on the
+schematic (the items sfdr/schematic and bandwidth/schematic) at all eight corners. The rows
+themselves stay open in signoff/pending until the layout exists. A goal can only bound the figures
+of rows, so the configuration adds a stretch row edge_gap that carries the least edge_gap_ps over
+the corners, and a [[goal]] holds that figure above zero. A corner whose tone run fails to print it
+also fails the sfdr row.
+
+.. list-table:: Faults of this part
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - fails
+     - outcome
+   * - input_switch_quarter_sfdr
+     - input_switch_quarter.patch
+     - spec:sfdr/schematic
+     - caught at ss_hot and ss_cold
+   * - input_switch_quarter_bandwidth
+     - input_switch_quarter.patch
+     - spec:bandwidth/schematic
+     - caught at six corners
+   * - clock_order_distortion
+     - clock_order.patch
+     - spec:sfdr/schematic
+     - listed miss, 56.92 dB at ss_cold
+   * - clock_order_edge
+     - clock_order.patch
+     - the project's edge-order test
+     - caught at tt
+
+signoff's faults check cannot name goals as the check that catches a fault, so clock_order_edge runs
+test_clock.py's edge-order test of the clock bench at tt on the patched copy. signoff/pending keeps a
+row starting with 'tool:' for it.

@@ -15,7 +15,9 @@ Both commands create the Python environment in .venv themselves. The distortion 
 .venv/bin/roavol model --corner tt --w 10u --l 0.15u --cap 200f --bias 0.5 --amp 0.2 --fin 100.3e6 --fall 10p --json
 ```
 
-which prints HD2, HD3, IM2 and IM3 in dBc with their continuous, time-varying and sampling parts. doc/model.rst describes the model, its options and its limits. The nfet_01v8 tables it reads are under data/, and `make devices` measures them again with ngspice. `make study` reruns the fall-time study of one switch, the ngspice sweep that the model is compared with, on the cores that make is given (doc/fall_time_study.rst). `bash .ci/run` does what CI does: it installs what is missing, checks the tools, builds, runs `make test` and the whole sign-off, and prints signoff/pending.
+which prints HD2, HD3, IM2 and IM3 in dBc with their continuous, time-varying and sampling parts. doc/model.rst describes the model, its options and its limits.
+
+The whole sampler is drawn in schematic from the design file. After a change of design/sampler.json, `.venv/bin/python -m roavol.clock design/sampler.json --write` sizes the clock generator again for its fall time and skew, and `make sampler-views` writes the sampler's schematic, its netlist and the bench parameters. `signoff sim signoff/sampler.toml tone` runs the tone bench at every corner (also track and clock), and `.venv/bin/python tools/tone_runs.py long` or `skew` runs the longer characterisation of doc/sampler.rst. The nfet_01v8 tables it reads are under data/, and `make devices` measures them again with ngspice. `make study` reruns the fall-time study of one switch, the ngspice sweep that the model is compared with, on the cores that make is given (doc/fall_time_study.rst). `bash .ci/run` does what CI does: it installs what is missing, checks the tools, builds, runs `make test` and the whole sign-off, and prints signoff/pending.
 
 ## Tools
 
@@ -40,13 +42,13 @@ The Python package roavol pins numpy, scipy, sympy, optuna, spicelib, matplotlib
 | design/ | sampler.json, the one source of sizes |
 | cells/ | xschem schematics and their netlists, both generated |
 | layout/ | Magic Tcl scripts that draw each cell from the design file |
-| benches/ | ngspice decks that `signoff sim` runs on the extracted cells, switch.sp, the phase-step bench of one switch that roavol.phase_step runs, and track_hold.sp, its second simulation with continuous tracking that roavol.track_hold runs |
+| benches/ | ngspice decks. tone.sp and track.sp, which signoff runs for the specification, and clock.sp, which `signoff sim` runs, hold the sampler, with their post scripts roavol.tone and roavol.track. ron.sp and unitcap.sp hold the extracted cells. roavol.phase_step runs switch.sp, the phase-step bench of one switch, and roavol.track_hold runs track_hold.sp, its second simulation with continuous tracking. |
 | roavol/ | the Python package |
 | data/ | nfet_01v8 tables that `make devices` measures with ngspice, committed with their generator roavol.device |
 | study/ | the fall-time study's tables and plot, written by `make study` through roavol.study and study/plot.py |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
-| tools/ | build scripts and the model benchmark |
+| tools/ | build scripts, the model benchmark, the direct solution of the channel charge and the sampler's characterisation runs |
 | tests/ | pytest tests, their input cases and planted faults |
-| doc/ | the cells (cells.rst), the model library (model.rst), the fall-time study (fall_time_study.rst) and the design review (design_review.rst) |
+| doc/ | the cells (cells.rst), the sampler's schematic and benches (sampler.rst), the model library (model.rst), the fall-time study (fall_time_study.rst) and the design review (design_review.rst) |
 
 Built files go to build/ and are never committed.
