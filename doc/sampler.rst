@@ -340,9 +340,11 @@ Sizes
 The plan's starting sizes, a 40/0.15 um input switch per side and a 10/0.15 um cross switch, read a
 bw_mhz of 422 MHz at ss_hot and 489 MHz at ss_cold with the contact resistance on both terminals,
 under the 500 MHz row. The same bench on the design with the input switch at 60 um and the cross
-switch at 20 um read 611 and 705 MHz, and on 80 um and 30 um read 822 and 942 MHz. These runs used
-roavol.clock's netlist of each trial design with the track bench at the two corners. We took 60 um
-and 20 um as the design point until the sizer chooses, and sized the clock generator again for them.
+switch at 20 um read 611 and 705 MHz, and on 80 um and 30 um read 822 and 942 MHz. These runs put
+each trial design's netlist, drawn by roavol.clock, under the corner headers of roavol.phase_step
+with the track bench. On the 40 um design they read the same 422.04 MHz at ss_hot as ``signoff sim
+signoff/sampler.toml track``. We took 60 um and 20 um as the design point until the sizer chooses,
+and sized the clock generator again for them.
 
 Checks of the benches
 ---------------------
@@ -470,7 +472,140 @@ both entries catch the fault.
 Design review R5, fall time at a fixed skew
 -------------------------------------------
 
-SWEEP
+``.venv/bin/python tools/tone_runs.py skew`` sets the design file's fall time to 100, 200, 400, 800,
+1600 and 3200 ps with the skew held at 200 ps, sizes the clock generator again at tt for each, and
+runs the tone and clock benches at ss_hot and ss_cold. The sizing stops within 3 % of both targets.
+The 1600 ps point has falls of 1593 and 1576 ps and a skew of 196 ps at tt, where its edge gap is
+already -48 ps.
+
+.. list-table:: Fall-time sweep with a 200 ps skew at tt
+   :header-rows: 1
+
+   * - fall at tt (ps)
+     - early and late driver W/L (um)
+     - delay L (um)
+     - corner
+     - fall of gate_input (ps)
+     - skew (ps)
+     - edge_gap_ps
+     - sfdr_db
+     - hd2_side_db
+   * - 100
+     - 2.965/0.15 and 5.72/0.15
+     - 0.325
+     - ss_hot
+     - 138
+     - 294
+     - 266
+     - 61.55
+     - -50.44
+   * - 100
+     - 2.965/0.15 and 5.72/0.15
+     - 0.325
+     - ss_cold
+     - 106
+     - 288
+     - 261
+     - 58.92
+     - -50.13
+   * - 200
+     - 1.345/0.15 and 2.475/0.15
+     - 0.38
+     - ss_hot
+     - 283
+     - 281
+     - 228
+     - 61.75
+     - -50.56
+   * - 200
+     - 1.345/0.15 and 2.475/0.15
+     - 0.38
+     - ss_cold
+     - 210
+     - 281
+     - 233
+     - 59.09
+     - -50.23
+   * - 400
+     - 0.665/0.15 and 1.22/0.15
+     - 0.395
+     - ss_hot
+     - 579
+     - 270
+     - 168
+     - 62.18
+     - -50.84
+   * - 400
+     - 0.665/0.15 and 1.22/0.15
+     - 0.395
+     - ss_cold
+     - 427
+     - 295
+     - 205
+     - 59.43
+     - -50.43
+   * - 800
+     - 0.42/0.285 and 0.645/0.15
+     - 0.43
+     - ss_hot
+     - 1189
+     - 226
+     - 30
+     - 57.43
+     - -49.77
+   * - 800
+     - 0.42/0.285 and 0.645/0.15
+     - 0.43
+     - ss_cold
+     - 874
+     - 319
+     - 131
+     - 59.90
+     - -50.77
+   * - 1600
+     - 0.42/0.68 and 0.42/0.26
+     - 0.58
+     - ss_hot
+     - 2458
+     - 149
+     - -245
+     - 46.09
+     - -42.94
+   * - 1600
+     - 0.42/0.68 and 0.42/0.26
+     - 0.58
+     - ss_cold
+     - 1624
+     - 444
+     - 69
+     - 57.69
+     - -50.50
+   * - 3200
+     - 0.42/1.48 and 0.42/0.7
+     - 0.645
+     - ss_hot
+     - 5634
+     - 52
+     - -962
+     - 35.86
+     - -32.00
+   * - 3200
+     - 0.42/1.48 and 0.42/0.7
+     - 0.645
+     - ss_cold
+     - 3125
+     - 313
+     - -339
+     - 42.65
+     - -41.52
+
+The turn-off levels of the two switches differ by about 0.23 V, so the time that the skew must cover
+grows with the fall. At ss_hot the weakened drivers also fall more slowly than at tt, 2.5 ns for the
+1600 ps point, and their skew shrinks to 149 ps. The edge gap at ss_hot is 30 ps at the 800 ps point
+and -245 ps at the 1600 ps point, where SFDR drops from 57.4 to 46.1 dB and under the row. At 3200 ps
+the gap is negative at both corners. With a 200 ps skew the fall time must therefore stay under
+about 800 ps at tt, and the sizer must choose the skew with the fall time at the slowest corner, as
+design review R5 asks. Up to 400 ps the SFDR does not fall at either corner.
 
 Sign-off
 --------

@@ -21,8 +21,8 @@ from roavol import phase_step, schematic, tone
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "clock.sp"
 CORNER = "tt"
-TOLERANCE = 0.02
-ITERATIONS = 12
+TOLERANCE = 0.03
+ITERATIONS = 16
 GRID_UM = 0.005
 
 
@@ -65,12 +65,18 @@ def _grid(value):
 
 
 def _secant(points, target):
-    """The next trial of a monotonic figure from its last two trials, or a proportional step from one."""
+    """The next trial of a rising figure from its last two trials, or a proportional step from one.
+
+    A step never more than doubles or halves the last trial, so that a flat
+    or noisy pair of trials cannot throw the search out of the models' range.
+    """
     (x1, y1) = points[-1]
     if len(points) == 1 or points[-2][1] == y1:
-        return x1 * target / y1
-    (x0, y0) = points[-2]
-    return x1 + (target - y1) * (x1 - x0) / (y1 - y0)
+        step = x1 * target / y1 if y1 > 0 else 2 * x1
+    else:
+        (x0, y0) = points[-2]
+        step = x1 + (target - y1) * (x1 - x0) / (y1 - y0)
+    return min(max(step, x1 / 2), 2 * x1)
 
 
 def driver(strength):

@@ -30,7 +30,10 @@ def test_vcm_switch_opens_first(shipped_edges):
 def test_secant_steps():
     assert clock._secant([(1.0, 50.0)], 100.0) == pytest.approx(2.0)
     assert clock._secant([(1.0, 50.0), (2.0, 90.0)], 100.0) == pytest.approx(2.25)
-    assert clock._secant([(2.0, 90.0), (1.0, 50.0)], 100.0) == pytest.approx(2.25)
+    assert clock._secant([(2.0, 90.0), (1.0, 50.0)], 100.0) == pytest.approx(2.0)
+    assert clock._secant([(1.0, 50.0), (1.1, 50.5)], 100.0) == pytest.approx(2.2)
+    assert clock._secant([(1.0, 50.0)], 10.0) == pytest.approx(0.5)
+    assert clock._secant([(0.3, -36.0)], 200.0) == pytest.approx(0.6)
 
 
 def test_unknown_corner_fails(tmp_path):

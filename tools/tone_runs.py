@@ -87,11 +87,16 @@ def sweep_point(fall, corner, netlist, edges, folder):
 
 def skew_sweep(folder, jobs):
     with ProcessPoolExecutor(jobs) as pool:
-        sizes = {fall: pool.submit(sized, fall, Path(folder) / f"fall_{fall}") for fall in FALLS_PS}
-        sizes = {fall: future.result() for fall, future in sizes.items()}
+        futures = {fall: pool.submit(sized, fall, Path(folder) / f"fall_{fall}") for fall in FALLS_PS}
+        sizes, unsized = {}, {}
+        for fall, future in futures.items():
+            try:
+                sizes[fall] = future.result()
+            except clock.ClockError as error:
+                unsized[fall] = str(error)
         points = {(fall, corner): pool.submit(sweep_point, fall, corner, sizes[fall][1], sizes[fall][2],
                                               Path(folder) / f"fall_{fall}" / corner)
-                  for fall in FALLS_PS for corner in SWEEP_CORNERS}
+                  for fall in sizes for corner in SWEEP_CORNERS}
         points = {key: future.result() for key, future in points.items()}
     print("| fall at tt (ps) | early driver | late driver | delay L (um) | corner | fall (ps) | skew (ps) | "
           "edge_gap_ps | sfdr_db | hd2_side_db |")
@@ -102,6 +107,8 @@ def skew_sweep(folder, jobs):
               f"{generator.late_wn_um:g}/{generator.late_l_um:g} | {generator.delay_l_um:g} | {corner} | "
               f"{figures['fall_input_ps']:.0f} | {figures['skew_ps']:.0f} | {figures['edge_gap_ps']:.0f} | "
               f"{figures['sfdr_db']:.2f} | {figures['hd2_side_db']:.2f} |")
+    for fall, message in unsized.items():
+        print(f"fall {fall} ps not sized: {message}")
 
 
 def main(argv=None):
