@@ -361,12 +361,12 @@ Checks of the benches
      - ss_cold moves by 0.004 dB. ff_cold moves by 0.74 dB, from 85.51 to 84.77 dB, 35 dB above the
        row.
    * - tracking time
-     - ``--at track=4n,6n`` at ss_cold on the 40 um design, and ``--at track=4n,12n`` at ss_cold with
-       the quarter-width switches
+     - ``--at track=4n,6n`` at ss_cold, and ``--at track=4n,12n`` at ss_cold with the quarter-width
+       switches
      - no change over 0.01 dB in either
    * - readout time
-     - ``--at readout=2n,4n`` at ss_cold on the 40 um design
-     - 0.003 dB
+     - ``--at readout=2n,4n`` at ss_cold
+     - 0.004 dB
    * - short form against N = 64
      - ``.venv/bin/python tools/tone_runs.py long`` at tt, N = 16 on bin 3 against N = 64 on bin 11
      - 75.17 against 75.26 dB
