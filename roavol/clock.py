@@ -2,9 +2,10 @@
 
 The strength W/L of each edge's final driver sets its fall time and the
 channel length of the two delay stages sets the skew. A driver is made weaker
-by narrowing it to the minimum width and then by lengthening it. Each is found by the secant method on the
-clock bench, run on the whole sampler's netlist, so that every gate sees its
-real load. `--write` puts the sizes into the design file.
+by narrowing it to the minimum width and then by lengthening it. Each is found
+by the secant method on the clock bench, run on the whole sampler's netlist,
+so that every gate sees its real load. `--write` puts the sizes into the
+design file.
 """
 
 import argparse
@@ -23,7 +24,6 @@ BENCH = ROOT / "benches" / "clock.sp"
 CORNER = "tt"
 TOLERANCE = 0.03
 ITERATIONS = 16
-GRID_UM = 0.005
 
 
 class ClockError(RuntimeError):
@@ -60,10 +60,6 @@ def measure(design, folder, corner=CORNER) -> dict:
         raise ClockError(str(error)) from None
 
 
-def _grid(value):
-    return round(round(value / GRID_UM) * GRID_UM, 3)
-
-
 def _secant(points, target):
     """The next trial of a rising figure from its last two trials, or a proportional step from one.
 
@@ -82,8 +78,8 @@ def _secant(points, target):
 def driver(strength):
     """Width and length of a driver of strength W/L, at the minimum length where the width allows."""
     if strength * design_file.NFET_L_MIN_UM >= design_file.NFET_W_MIN_UM:
-        return _grid(strength * design_file.NFET_L_MIN_UM), design_file.NFET_L_MIN_UM
-    return design_file.NFET_W_MIN_UM, _grid(design_file.NFET_W_MIN_UM / strength)
+        return design_file.on_grid(strength * design_file.NFET_L_MIN_UM), design_file.NFET_L_MIN_UM
+    return design_file.NFET_W_MIN_UM, design_file.on_grid(design_file.NFET_W_MIN_UM / strength)
 
 
 def size(design, folder, report=print):
@@ -123,14 +119,14 @@ def size(design, folder, report=print):
             history["delay"] = []
         generator = design_file.ClockGenerator(
             early_wn_um=early_w, early_l_um=early_l, late_wn_um=late_w, late_l_um=late_l,
-            delay_l_um=_grid(max(delay, design_file.NFET_L_MIN_UM)),
+            delay_l_um=design_file.on_grid(max(delay, design_file.NFET_L_MIN_UM)),
         )
     raise ClockError(f"no sizes within {TOLERANCE:.0%} of a {fall:g} ps fall and a {skew:g} ps skew after "
                      f"{ITERATIONS} trials (last: {figures})")
 
 
 def write(path, generator):
-    """The design file with the clock generator's sizes replaced and every other line kept."""
+    """The design file with the clock generator's sizes replaced and every other section kept."""
     raw = json.loads(Path(path).read_text())
     raw["clock_generator"] = dataclasses.asdict(generator)
     lines = [f"  {json.dumps(key)}: {json.dumps(value)}" for key, value in raw.items()]

@@ -186,6 +186,11 @@ def load(path) -> Design:
     return design
 
 
+def on_grid(value) -> float:
+    """A size in um rounded to the 5 nm grid of the kit."""
+    return round(round(value / GRID_UM) * GRID_UM, 3)
+
+
 def scaled_widths(total) -> dict:
     """Widths of one switch a bit, scaled with the bit's units, never under the minimum width."""
     return {bit: max(total * units / TOTAL_UNITS, NFET_W_MIN_UM) for bit, units in BIT_UNITS.items()}
@@ -200,7 +205,7 @@ def fingers(w, design) -> tuple:
     if w < NFET_W_MIN_UM - TOLERANCE:
         raise DesignError(f"{design.path}: a {w:g} um switch is under the {NFET_W_MIN_UM:g} um minimum width of nfet_01v8")
     count = max(1, math.ceil(w / finger_max - TOLERANCE))
-    width = round(round(w / count / GRID_UM) * GRID_UM, 3)
+    width = on_grid(w / count)
 
     # A width just over a whole number of fingers splits into narrow fingers.
     if width < NFET_W_MIN_UM - TOLERANCE:

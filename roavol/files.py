@@ -1,6 +1,8 @@
-"""JSON files read with clear errors."""
+"""JSON files and printed values read with clear errors."""
 
 import json
+import math
+import re
 from pathlib import Path
 
 
@@ -22,3 +24,23 @@ def read_object(path, error, missing=None):
     if not isinstance(raw, dict):
         raise error(f"{path}: the top level is not an object")
     return raw
+
+
+def stated(text, names, error) -> dict:
+    """The finite value of each name that a log prints as "name = number", once each."""
+    found = {}
+    pattern = re.compile(rf"^\s*({'|'.join(map(re.escape, names))})\s*=\s*(\S+)\s*$", re.MULTILINE)
+    for name, word in pattern.findall(text):
+        if name in found:
+            raise error(f"the log states {name} twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise error(f"the log states {name} = {word!r}, not a number") from None
+        if not math.isfinite(value):
+            raise error(f"the log states {name} = {word}, not a finite number")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"the log does not state {', '.join(missing)}")
+    return found

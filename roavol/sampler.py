@@ -8,7 +8,7 @@ generator and the bit-driver logic are inverters and NOR gates of kit devices.
 
 from dataclasses import dataclass, field
 
-from roavol.design import BIT_UNITS, NFET_W_MIN_UM, fingers, input_switch_widths, scaled_widths
+from roavol.design import BIT_UNITS, NFET_W_MIN_UM, fingers, input_switch_widths, on_grid, scaled_widths
 
 PORTS = ["inp", "inn", "vcm", "vrefp", "vrefn", "topp", "topn", "clk", "dp[7:0]", "dn[7:0]", "vdd", "vss"]
 INPUT_PORTS = {"inp", "inn", "vcm", "vrefp", "vrefn", "clk", "dp[7:0]", "dn[7:0]"}
@@ -35,17 +35,13 @@ class Device:
     role: str = field(default="", compare=False)
 
 
-def _grid(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
 class Builder:
     def __init__(self, design):
         self.design = design
         self.devices = []
 
     def transistor(self, kind, name, drain, gate, source, w, l, role):
-        count, width = fingers(_grid(w), self.design)
+        count, width = fingers(on_grid(w), self.design)
         body = "vss" if kind == "nfet_01v8" else "vdd"
         pins = {"d": drain, "g": gate, "s": source, "b": body}
         self.devices.append(Device(name, kind, pins, round(count * width, 3), l, count, role))

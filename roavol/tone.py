@@ -12,13 +12,12 @@ of each gate, the skew and edge_gap_ps.
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy
 
-from roavol import device, spectrum
+from roavol import device, files, spectrum
 
 # edge levels: 90 % to 10 % for the fall, half the supply for the skew
 FALL_HIGH = 0.9
@@ -28,8 +27,6 @@ SKEW_LEVEL = 0.5
 # the table of the switch device that gives the thresholds
 TABLE_W = 10e-6
 TABLE_L = 0.15e-6
-
-STATED = re.compile(r"^\s*(vcm_v|swing_top_v|vdd_v|tone_bin|input_peak_v)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class ToneError(ValueError):
@@ -152,25 +149,9 @@ def clock_figures(edges, vdd) -> dict:
     return figures
 
 
-def stated(text, names) -> dict:
-    """Values that the bench states in its log, such as vcm_v, swing_top_v, vdd_v and tone_bin."""
-    found = {}
-    for name, word in STATED.findall(text):
-        if name in found:
-            raise ToneError(f"the log states {name} twice")
-        try:
-            found[name] = float(word)
-        except ValueError:
-            raise ToneError(f"the log states {name} = {word!r}, not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ToneError(f"the log does not state {', '.join(missing)}")
-    return found
-
-
 def tone_figures(text, edges, corner) -> dict:
     """Every figure of the tone bench from its log and its edge file."""
-    levels = stated(text, ("vcm_v", "swing_top_v", "tone_bin", "input_peak_v"))
+    levels = files.stated(text, ("vcm_v", "swing_top_v", "tone_bin", "input_peak_v"), ToneError)
     tone_bin = levels["tone_bin"]
     try:
         differential = spectrum.parse_record(text, "held")
@@ -186,7 +167,7 @@ def tone_figures(text, edges, corner) -> dict:
 
 
 def clock_bench_figures(text, edges, corner) -> dict:
-    levels = stated(text, ("vcm_v", "swing_top_v", "vdd_v"))
+    levels = files.stated(text, ("vcm_v", "swing_top_v", "vdd_v"), ToneError)
     figures = clock_figures(edges, levels["vdd_v"])
     figures["edge_gap_ps"] = edge_gap(edges, corner, levels["vcm_v"], levels["swing_top_v"])
     return figures

@@ -1,14 +1,13 @@
 """Post script of the sampler's track bench: the least bandwidth over the input levels."""
 
 import argparse
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
+from roavol import files
+
 READINGS = ("bw_centre_mhz", "bw_plus_mhz", "bw_minus_mhz")
-LINE = re.compile(r"^\s*(bw_\w+_mhz)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class TrackError(ValueError):
@@ -17,22 +16,10 @@ class TrackError(ValueError):
 
 def readings(text) -> dict:
     """The bandwidth at each input level that the bench printed, once each."""
-    found = {}
-    for name, word in LINE.findall(text):
-        if name not in READINGS:
-            continue
-        if name in found:
-            raise TrackError(f"the log states {name} twice")
-        try:
-            value = float(word)
-        except ValueError:
-            raise TrackError(f"the log states {name} = {word!r}, not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise TrackError(f"the log states {name} = {word}, not a positive bandwidth")
-        found[name] = value
-    missing = [name for name in READINGS if name not in found]
-    if missing:
-        raise TrackError(f"the log does not state {', '.join(missing)}")
+    found = files.stated(text, READINGS, TrackError)
+    for name, value in found.items():
+        if value <= 0:
+            raise TrackError(f"the log states {name} = {value:g}, not a positive bandwidth")
     return found
 
 

@@ -177,6 +177,7 @@ def test_clock_bench_output(tmp_path):
     ("missing_point", "lacks held_5"),
     ("missing_side", "lacks side_n_0"),
     ("missing_level", "does not state swing_top_v"),
+    ("infinite_level", "vcm_v = inf, not a finite number"),
     ("garbled_edges", "line 3: not a row of numbers"),
     ("short_edges", "not four finite numbers"),
     ("flat_record", "holds no tone above rounding"),
@@ -193,6 +194,8 @@ def test_missing_or_garbled_run_fails(tmp_path, case, message):
         text = text.replace(f"side_n_0 = {float(-record[0])!r}\n", "")
     elif case == "missing_level":
         text = text.replace("swing_top_v = 0.6\n", "")
+    elif case == "infinite_level":
+        text = text.replace("vcm_v = 0.4\n", "vcm_v = inf\n")
     elif case == "garbled_edges":
         lines = edges.read_text().split("\n")
         lines[2] = "1.0e-12 0.5 garbage 1.8"

@@ -34,7 +34,7 @@ def test_command_prints_the_least(tmp_path):
 @pytest.mark.parametrize("log, message", [
     ("bw_centre_mhz = 610\nbw_plus_mhz = 500\n", "does not state bw_minus_mhz"),
     ("bw_centre_mhz = 610\nbw_plus_mhz = 5x0\nbw_minus_mhz = 520\n", "bw_plus_mhz = '5x0', not a number"),
-    ("bw_centre_mhz = 610\nbw_plus_mhz = nan\nbw_minus_mhz = 520\n", "bw_plus_mhz = nan, not a positive"),
+    ("bw_centre_mhz = 610\nbw_plus_mhz = nan\nbw_minus_mhz = 520\n", "bw_plus_mhz = nan, not a finite number"),
     ("bw_centre_mhz = 610\nbw_plus_mhz = 0\nbw_minus_mhz = 520\n", "bw_plus_mhz = 0, not a positive"),
     ("bw_centre_mhz = 610\nbw_centre_mhz = 600\nbw_plus_mhz = 500\nbw_minus_mhz = 520\n", "bw_centre_mhz twice"),
 ])
