@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from roavol import device, spectrum
+from roavol import design, device, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "switch.sp"
@@ -17,6 +17,7 @@ ERROR = re.compile(
     re.IGNORECASE | re.MULTILINE,
 )
 END = re.compile(r"^\.end\s*$", re.IGNORECASE | re.MULTILINE)
+SAMPLER_PARAMETERS = "$ROOT/build/design/sampler.spice"
 MIM = re.compile(r"^mim_f\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # Subcircuits of the bench for each choice of switch and load
@@ -73,6 +74,21 @@ def with_parameters(body, params, name):
     settings = "".join(f".param {key} = {value!r}\n" if isinstance(value, float) else f".param {key} = {value}\n"
                        for key, value in params.items())
     return body[: ends[-1].start()] + settings + ".end\n"
+
+
+def sampler_deck(bench, netlist, corner, parameters, folder):
+    """A sampler bench with the corner's header, the sampler's netlist and its parameters set after the defaults.
+
+    The bench's include of the bench parameters is pointed at a copy written
+    from the design file into the run's folder.
+    """
+    body = Path(bench).read_text().split("\n", 1)[1]
+    if SAMPLER_PARAMETERS in body:
+        included = Path(folder) / "sampler_parameters.spice"
+        included.parent.mkdir(parents=True, exist_ok=True)
+        design.write_spice(ROOT / "design" / "sampler.json", included)
+        body = body.replace(SAMPLER_PARAMETERS, str(included))
+    return header(corner) + netlist + with_parameters(body, parameters, Path(bench).name)
 
 
 def simulate(text, folder, name):

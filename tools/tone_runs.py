@@ -22,7 +22,6 @@ from roavol import clock, design, phase_step, tone  # noqa: E402
 
 TONE = ROOT / "benches" / "tone.sp"
 CLOCK = ROOT / "benches" / "clock.sp"
-INCLUDE = "$ROOT/build/design/sampler.spice"
 FALLS_PS = (100, 200, 400, 800, 1600, 3200)
 SWEEP_SKEW_PS = 200.0
 SWEEP_CORNERS = ("ss_hot", "ss_cold")
@@ -33,25 +32,15 @@ READOUT_NS = 2.0
 READOUT_PER_FALL = 2.0
 
 
-def deck(bench, netlist, corner, parameters, folder):
-    """A bench with the corner's header, the sampler's netlist and its parameters set after the defaults."""
-    body = bench.read_text().split("\n", 1)[1]
-    if INCLUDE in body:
-        included = Path(folder) / "sampler_parameters.spice"
-        design.write_spice(ROOT / "design" / "sampler.json", included)
-        body = body.replace(INCLUDE, str(included))
-    return phase_step.header(corner) + netlist + phase_step.with_parameters(body, parameters, bench.name)
-
-
 def run_tone(netlist, corner, parameters, folder):
     folder = Path(folder)
-    stdout, _ = phase_step.simulate(deck(TONE, netlist, corner, parameters, folder), folder, "tone")
+    stdout, _ = phase_step.simulate(phase_step.sampler_deck(TONE, netlist, corner, parameters, folder), folder, "tone")
     return tone.tone_figures(stdout, tone.read_edges(folder / "edges.txt"), corner)
 
 
 def run_clock(netlist, corner, parameters, folder):
     folder = Path(folder)
-    stdout, _ = phase_step.simulate(deck(CLOCK, netlist, corner, parameters, folder), folder, "clock")
+    stdout, _ = phase_step.simulate(phase_step.sampler_deck(CLOCK, netlist, corner, parameters, folder), folder, "clock")
     return tone.clock_bench_figures(stdout, tone.read_edges(folder / "edges.txt"), corner)
 
 
