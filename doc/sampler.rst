@@ -2,8 +2,9 @@ Sampler schematic and benches
 =============================
 
 The differential bottom-plate sampler is drawn as one flat schematic of kit devices, with its clock
-generator and bit drivers. The tone, track and clock benches run on its netlist at the eight locked
-corners, and signoff holds the SFDR and bandwidth rows on the schematic until the layout exists.
+generator and bit drivers. The tone, twotone, track, noise, pedestal and clock benches run on its
+netlist at the eight locked corners, and signoff holds every binding row of the specification on the
+schematic until the layout exists.
 
 Design
 ------
@@ -185,6 +186,45 @@ the three as bw_mhz, so the row holds the bandwidth at the worst level of the sw
 (benches/clock.sp) holds the input at its common mode, lets clk fall once, and prints both fall
 times, the skew and edge_gap_ps through roavol.tone.
 
+The twotone bench (benches/twotone.sp) is the tone bench with two tones of 0.4 Vppd each, at fs (1 +
+k1 / N) and fs (1 + k2 / N). In run n each tone has the phase 2 pi k n / N at the clock edge. The
+short form has N = 32 on bins 4 and 5, so that the IM3 products 2 f1 - f2 and 2 f2 - f1 fall on bins
+3 and 6, and the characterisation form has N = 64 on bins 1 and 9 (IM3 on bins 7 and 17). ``python
+-m roavol.tone twotone`` checks the bin plan first and fails when any product up to fifth order,
+aliased sums included, lands on an IM3 bin (design review R4). It then prints im3_dbc, the worse of
+the two products against the weaker tone, and each product alone as im3_low_dbc and im3_high_dbc. It
+also fails when the two tones differ by more than 3 dB, because the bench drives them equal and a
+lost tone would otherwise leave only rounding in its bin.
+
+The noise bench (benches/noise.sp) reads the sampled noise in track mode (design review R8). A
+behavioural source forms the differential voltage across the capacitors, each side's bottom plates
+weighted by their units less its top plate. A .noise analysis with clk high gives the loop's density
+referred to inp at 10 MHz, where it is flat to within 0.05 % up to 1 GHz at tt and ss_hot. One noise
+source sits in series with each input and carries half that density. ngspice 45 does not repeat
+trnoise under a fixed seed, so the sources are gaussian trrandom sources, which hold a new value
+every 20 ps and do repeat. A value of rms sigma held for a step T has the one-sided density 2
+sigma^2 T below 1/T. The bench then records the capacitor voltage for 200 ns after 4 ns of settling,
+with clk high and the sources on, and writes it on the sources' 20 ps grid. In track mode the
+voltage is stationary, so each point of the record stands for the instant just before an early edge.
+Two noiseless runs at differential inputs of +0.1 V and -0.1 V, read after the tone bench's readout,
+give the charge-sharing gain. ``python -m roavol.noise`` prints vn_uvrms, the gain times the rms of
+the 10,001 points of the record. It also prints vn_error_uvrms, the one-sigma error of that rms from
+the record's own autocorrelation over 250 lags, and vn_track_uvrms, the gain times the .noise
+integral from 1 MHz to 100 GHz, as a second method. One run of one ngspice process makes the
+estimate at each corner. The statistical error is 1.5 to 2.5 % of the reading, larger at the slow
+corners, whose loop correlates longer.
+
+The points of the record lie at the ends of the sources' hold steps. There, the held steps cost a
+single-pole loop only (T / tau)^2 / 12 of the variance, under 0.5 % for the fastest loop at ff_cold,
+whereas the mean over the whole step would lose about T / (3 tau), 8 %.
+
+The pedestal bench (benches/pedestal.sp) makes one sampling event with both inputs at the common mode
+and the tone bench's timing and readout. It prints ped_mv, topp minus topn after the readout, signed.
+It fails when hold never rises, because the readout has then not happened. A second run of the same
+sample holds vrefn at the input's common mode, so that the bottom plates return to the level at which
+they were sampled. Its top plates' common mode less vcm is cm_step_mv, the common-mode step that the
+switches' charge leaves on the top plates.
+
 Results at the eight corners
 ----------------------------
 
@@ -334,6 +374,113 @@ sized at tt only, so the fall time runs from 79 ps at ff_cold to 138 ps at ss_ho
 137 to 294 ps. The sizer must use these figures rather than the design file's 100 and 200 ps at the
 other corners.
 
+The twotone, noise and pedestal figures come from ``signoff sim signoff/sampler.toml twotone``,
+``... noise`` and ``... pedestal --samples 0`` on the design point. The pedestal row's 40 mismatch
+samples follow in their own table.
+
+.. list-table:: Twotone (N = 32), noise and pedestal benches
+   :header-rows: 1
+
+   * - corner
+     - im3_dbc
+     - vn_uvrms
+     - vn_error_uvrms
+     - vn_track_uvrms
+     - ped_mv
+     - cm_step_mv
+   * - tt
+     - -84.59
+     - 57.34
+     - 1.09
+     - 60.45
+     - -0.209
+     - -13.96
+   * - ss_hot
+     - -73.19
+     - 59.63
+     - 1.46
+     - 63.10
+     - -0.204
+     - -10.22
+   * - ss_cold
+     - -70.65
+     - 45.63
+     - 1.02
+     - 48.16
+     - -0.189
+     - -9.48
+   * - ff_cold
+     - -90.09
+     - 55.62
+     - 0.85
+     - 58.44
+     - -0.209
+     - -18.65
+   * - sf_cold
+     - -86.59
+     - 50.49
+     - 0.89
+     - 53.01
+     - -0.156
+     - -13.57
+   * - sf_hot
+     - -86.23
+     - 66.35
+     - 1.32
+     - 69.87
+     - -0.169
+     - -14.67
+   * - fs_cold
+     - -82.93
+     - 50.18
+     - 0.92
+     - 52.95
+     - -0.244
+     - -13.37
+   * - fs_hot
+     - -83.01
+     - 65.80
+     - 1.36
+     - 69.60
+     - -0.265
+     - -14.41
+
+IM3 lies 20 dB or more under the -50 dBc row at every corner. It comes closest at ss_cold, -70.65
+dBc, where the higher product 2 f2 - f1 is the worse. The noise is 66.35 uVrms at most, at sf_hot,
+against the 120 uVrms row. signoff seeds every corner's run with 1, so the eight records share one
+draw of the sources. With this draw each reads 4.8 to 5.5 % under the .noise integral, two to three
+times its statistical error, and the shared draw is why the deficit hardly varies between corners.
+At tt, ``.venv/bin/python tools/noise_runs.py seeds`` runs the bench with seeds 1 to 4 and reads
+57.34, 60.01, 60.13 and 61.14 uVrms against the integral's 60.45. The gain is 0.983 to 0.988.
+
+The pedestal is about -0.2 mV at every corner. It comes from the cross switch, whose drain is on
+topp and source on topn. A scratch copy of the netlist with these two terminals swapped read +0.209
+mV at tt on the pedestal bench. The switches' charge lowers the top plates' common mode by 9.5 to
+18.7 mV.
+
+.. list-table:: Pedestal over 40 mismatch samples at tt
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - mean - 3 sigma
+     - mean + 3 sigma
+   * - ped_mv
+     - -0.2082
+     - 0.0046
+     - -0.2220
+     - -0.1944
+   * - cm_step_mv
+     - -13.963
+     - 0.015
+     - -14.008
+     - -13.919
+
+The figures come from ``signoff sim signoff/sampler.toml pedestal --corner tt --samples 40``. The
+sigma is that of the 40 samples with one degree of freedom taken, as signoff computes it. The row
+holds mean minus and plus 3 sigma within -2 and 2 mV.
+
 Sizes
 -----
 
@@ -381,6 +528,32 @@ Checks of the benches
      - test_tone.py, an .op at ss_cold of 0.42 and 10 um devices with the channel at 0.6 V
      - the 0.42 um switch turns off at a gate level 105 mV higher, which shortens its edge gap by
        about 8 ps at a 100 ps fall
+   * - twotone short form against N = 64
+     - ``.venv/bin/python tools/tone_runs.py twotone`` at tt, N = 32 on bins 4 and 5 against N = 64 on
+       bins 1 and 9
+     - -84.59 against -84.18 dBc, within 0.41 dB
+   * - twotone maximum step
+     - ``signoff sim signoff/sampler.toml twotone --corner tt --at maximum_step=5p,10p``
+     - -84.70 against -84.59 dBc
+   * - twotone post script and bin plan
+     - test_twotone.py, on a memoryless cubic with known IM3, records with either product the larger,
+       the plans (3,5) and (3,4) at N = 16, (4,5) at N = 32 and (1,9) at N = 64
+     - pass, the two N = 16 plans fail as they must
+   * - noise with linear switches
+     - test_noise.py at tt, every input, Vcm and cross switch made a resistor of 600 ohm um over its
+       width in series with a noiseless conductance that the gate opens, with a 100 ns record
+     - 63.07 uVrms and an integral of 64.60 uVrms against sqrt(2 kT / C) times the gain of 1.000,
+       65.25 uVrms, with C from the units at 2 fF/um2, so within the test's 10 %
+   * - noise reading against the .noise integral
+     - vn_uvrms beside vn_track_uvrms at the eight corners, and three more seeds at tt
+     - see the table of the twotone, noise and pedestal benches
+   * - noise post script
+     - test_noise.py, on first-order gaussian records whose rms and error are known by hand, gains
+       just past 0.5 and 1.001, garbled and short records
+     - pass
+   * - pedestal against a known charge
+     - test_pedestal.py at tt, a charge of 20 fC and of -20 fC put on topp after hold has risen
+     - the reading moves by Q / (C + Cp) with Cp within 5 % of C, read as 1.3 %
 
 The linear-switch floor of the plan was run for the single switch of the fall-time study, not for
 the whole sampler. The step and tracking checks above stand in for it here.
@@ -428,6 +601,59 @@ The reversed order costs 2 to 7 dB of SFDR and 4 to 9 dB of single-sided HD2, bu
 the 50 dB row at every corner, least 56.92 dB at ss_cold. The fault clock_order_distortion is
 therefore a listed miss. The edge gap turns negative at every corner, from -100.6 ps at ff_cold to
 -280.1 ps at ss_cold, and the gain stays within 0.1 dB of the clean run, so the sample is kept.
+
+The same patch leaves the differential pedestal within its row. The table puts the patched copy's
+``signoff sim signoff/sampler.toml pedestal --corner tt --samples 0`` and ``... --samples 40`` beside
+the clean runs.
+
+.. list-table:: Pedestal at tt with the clock order reversed
+   :header-rows: 1
+
+   * - figure
+     - clean
+     - reversed
+   * - ped_mv, nominal
+     - -0.209
+     - -0.123
+   * - ped_mv over 40 samples, mean and sigma
+     - -0.2082 and 0.0046
+     - -0.1169 and 0.0264
+   * - ped_mv, mean - 3 sigma and mean + 3 sigma
+     - -0.2220 and -0.1944
+     - -0.1961 and -0.0377
+   * - cm_step_mv, nominal
+     - -13.96
+     - 7.68
+   * - cm_step_mv over 40 samples, mean and sigma
+     - -13.963 and 0.015
+     - 7.675 and 0.168
+
+With the Vcm switch opening last, the common-mode step turns from -14.0 to +7.7 mV. The differential
+pedestal stays near zero by symmetry, and its spread over mismatch grows six times but stays two
+orders of magnitude inside the 2 mV bound. The fault clock_order_pedestal, which fails
+spec:pedestal/schematic, is therefore a listed miss, as design review R1 foresaw.
+
+Noise at capacitance low and 125 C
+----------------------------------
+
+No locked corner has the kit's low capacitance at 125 C, where kT/C is largest. ``.venv/bin/python
+tools/noise_runs.py cap_low`` runs the noise bench there once, outside CI, with the tt devices at
+1.8 V, the low resistor and capacitor corners and seed 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vn_uvrms
+     - vn_error_uvrms
+     - vn_track_uvrms
+     - charge_gain
+   * - 73.01
+     - 1.35
+     - 77.22
+     - 0.9814
+
+The larger of the two readings, the .noise integral at 77.2 uVrms, lies 43 uVrms under the 120 uVrms
+row. The record reads 5.5 % under the integral with seed 1, as at the locked corners.
 
 Design review R2, quarter-width input switches
 ----------------------------------------------
@@ -610,8 +836,9 @@ design review R5 asks. Up to 400 ps the SFDR does not fall at either corner.
 Sign-off
 --------
 
-``signoff run signoff/sampler.toml`` holds the sfdr, sfdr_stretch and bandwidth rows on the
-schematic (the items sfdr/schematic and bandwidth/schematic) at all eight corners. The rows
+``signoff run signoff/sampler.toml`` holds the sfdr, sfdr_stretch, im3, bandwidth and noise rows on
+the schematic (the items ROW/schematic) at all eight corners, and the pedestal row over its 40
+mismatch samples at tt. The rows
 themselves stay open in signoff/pending until the layout exists. A goal can only bound the figures
 of rows, so the configuration adds a stretch row edge_gap that carries the least edge_gap_ps over
 the corners, and a [[goal]] holds that figure above zero. A corner whose tone run fails to print it
@@ -636,6 +863,10 @@ also fails the sfdr row.
      - clock_order.patch
      - spec:sfdr/schematic
      - listed miss, 56.92 dB at ss_cold
+   * - clock_order_pedestal
+     - clock_order.patch
+     - spec:pedestal/schematic
+     - listed miss, mean + 3 sigma -0.038 mV
    * - clock_order_edge
      - clock_order.patch
      - the project's edge-order test

@@ -29,10 +29,14 @@ class RunError(RuntimeError):
     pass
 
 
-def header(corner):
-    """Models, temperature and supply of a signoff corner, its resistor and capacitor corners included."""
+def header(corner, seed=None):
+    """Models, temperature and supply of a signoff corner, its resistor and capacitor corners included.
+
+    The corner is a name of the locked table or a device.Corner of its own. A
+    seed, when given, fixes ngspice's random sources.
+    """
     try:
-        chosen = device.corner_named(corner)
+        chosen = corner if isinstance(corner, device.Corner) else device.corner_named(corner)
         if chosen.res == chosen.cap == "nom":
             library, _ = device.models("sky130A", chosen.process)
             models = f".lib {library} {chosen.process}\n"
@@ -40,7 +44,8 @@ def header(corner):
             models = device.section("sky130A", chosen)
     except device.DeviceError as error:
         raise RunError(str(error)) from None
-    return f"* run at {corner}\n{models}.temp {chosen.temp:g}\n.param vdd={chosen.vdd:g}\n"
+    seeding = f".option seed={seed}\n" if seed is not None else ""
+    return f"* run at {chosen.name}\n{models}{seeding}.temp {chosen.temp:g}\n.param vdd={chosen.vdd:g}\n"
 
 
 def _choose(body, instance, choices, chosen):
@@ -76,7 +81,7 @@ def with_parameters(body, params, name):
     return body[: ends[-1].start()] + settings + ".end\n"
 
 
-def sampler_deck(bench, netlist, corner, parameters, folder):
+def sampler_deck(bench, netlist, corner, parameters, folder, seed=None):
     """A sampler bench with the corner's header, the sampler's netlist and its parameters set after the defaults.
 
     The bench's include of the bench parameters is pointed at a copy written
@@ -88,7 +93,7 @@ def sampler_deck(bench, netlist, corner, parameters, folder):
         included.parent.mkdir(parents=True, exist_ok=True)
         design.write_spice(ROOT / "design" / "sampler.json", included)
         body = body.replace(SAMPLER_PARAMETERS, str(included))
-    return header(corner) + netlist + with_parameters(body, parameters, Path(bench).name)
+    return header(corner, seed) + netlist + with_parameters(body, parameters, Path(bench).name)
 
 
 def simulate(text, folder, name):

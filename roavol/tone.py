@@ -6,7 +6,9 @@ step, and writes the two switch-gate waveforms of its first run to edges.txt.
 This script prints sfdr_db, hd2_db, hd3_db, hd2_side_db, gain_db (the
 sampled fundamental against the differential input peak) and edge_gap_ps. The
 clock bench writes only edges.txt, from which the script prints the fall time
-of each gate, the skew and edge_gap_ps.
+of each gate, the skew and edge_gap_ps. The two-tone bench prints its record
+held_<n> and the bins of its two tones, from which the script prints im3_dbc,
+the worse IM3 product against the weaker tone, and each product alone.
 """
 
 import argparse
@@ -27,6 +29,9 @@ SKEW_LEVEL = 0.5
 # the table of the switch device that gives the thresholds
 TABLE_W = 10e-6
 TABLE_L = 0.15e-6
+
+# The two-tone bench drives its tones equal, so a wider spread means a lost or halved tone.
+TONE_SPREAD_DB = 3.0
 
 
 class ToneError(ValueError):
@@ -173,11 +178,38 @@ def clock_bench_figures(text, edges, corner) -> dict:
     return figures
 
 
+def twotone_figures(text) -> dict:
+    """IM3 of the two-tone bench from its log, the worse product and each one, in dBc of the weaker tone.
+
+    The low product is 2 f1 - f2 and the high one 2 f2 - f1, with f1 the lower tone.
+    """
+    stated = files.stated(text, ("first_bin", "second_bin"), ToneError)
+    for name, value in stated.items():
+        if value != int(value):
+            raise ToneError(f"the log states {name} = {value:g}, not a whole bin")
+    tone_bins = tuple(sorted(int(value) for value in stated.values()))
+    try:
+        result = spectrum.intermodulation(spectrum.parse_record(text, "held"), tone_bins)
+    except spectrum.SpectrumError as error:
+        raise ToneError(str(error)) from None
+
+    # both tones present
+    weaker, stronger = sorted(result["tones"])
+    spread = 20 * math.log10(stronger / weaker)
+    if spread > TONE_SPREAD_DB:
+        raise ToneError(f"the tones on bins {tone_bins[0]} and {tone_bins[1]} differ by {spread:.2f} dB, more than "
+                        f"{TONE_SPREAD_DB:g} dB, so the record does not hold both tones")
+    low, high = (max(level, spectrum.FLOOR_DB) for level in result["products_db"])
+    return {"im3_dbc": result["im3_db"], "im3_low_dbc": low, "im3_high_dbc": high}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m roavol.tone", description="Figures of the tone or clock bench.")
-    parser.add_argument("bench", choices=("tone", "clock"))
+    parser = argparse.ArgumentParser(prog="python -m roavol.tone",
+                                     description="Figures of the tone, clock or two-tone bench.")
+    parser.add_argument("bench", choices=("tone", "clock", "twotone"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
-                        help="the run's folder, holding run.log and edges.txt (default: $SIGNOFF_DIR)")
+                        help="the run's folder, holding run.log and edges.txt, which twotone does not read "
+                             "(default: $SIGNOFF_DIR)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                         help="signoff corner of the run (default: $SIGNOFF_CORNER)")
     args = parser.parse_args(argv)
@@ -192,11 +224,12 @@ def main(argv=None):
             text = log.read_text()
         except OSError as error:
             raise ToneError(f"{log} cannot be read ({error.strerror})") from None
-        edges = read_edges(folder / "edges.txt")
-        if args.bench == "tone":
-            figures = tone_figures(text, edges, args.corner)
+        if args.bench == "twotone":
+            figures = twotone_figures(text)
+        elif args.bench == "tone":
+            figures = tone_figures(text, read_edges(folder / "edges.txt"), args.corner)
         else:
-            figures = clock_bench_figures(text, edges, args.corner)
+            figures = clock_bench_figures(text, read_edges(folder / "edges.txt"), args.corner)
     except ToneError as error:
         print(f"tone error: {error}", file=sys.stderr)
         return 2

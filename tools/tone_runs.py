@@ -1,10 +1,12 @@
-"""Characterisation runs of the sampler's tone bench outside sign-off.
+"""Characterisation runs of the sampler's tone benches outside sign-off.
 
 `long` runs the tone bench at tt with N = 16 on bin 3 and with N = 64 on
-bin 11. `skew` sweeps the clock fall time at a fixed skew, with the clock
-generator sized again at tt for each fall time, and runs the tone and clock
-benches at ss_hot and ss_cold (design review R5). Each ngspice run has one
-thread and its own folder, and the runs share a process pool.
+bin 11. `twotone` runs the two-tone bench at tt with N = 32 on bins 4 and 5
+and with N = 64 on bins 1 and 9. `skew` sweeps the clock fall time at a fixed
+skew, with the clock generator sized again at tt for each fall time, and runs
+the tone and clock benches at ss_hot and ss_cold (design review R5). Each
+ngspice run has one thread and its own folder, and the runs share a process
+pool.
 """
 
 import argparse
@@ -21,11 +23,13 @@ sys.path.insert(0, str(ROOT))
 from roavol import clock, design, phase_step, tone  # noqa: E402
 
 TONE = ROOT / "benches" / "tone.sp"
+TWOTONE = ROOT / "benches" / "twotone.sp"
 CLOCK = ROOT / "benches" / "clock.sp"
 FALLS_PS = (100, 200, 400, 800, 1600, 3200)
 SWEEP_SKEW_PS = 200.0
 SWEEP_CORNERS = ("ss_hot", "ss_cold")
 LONG_FORMS = ({"npoints": 16, "tone_bin": 3}, {"npoints": 64, "tone_bin": 11})
+TWOTONE_FORMS = ({"npoints": 32, "first_bin": 4, "second_bin": 5}, {"npoints": 64, "first_bin": 1, "second_bin": 9})
 
 # The readout starts once the late edge has fallen, so it grows with the fall.
 READOUT_NS = 2.0
@@ -42,6 +46,26 @@ def run_clock(netlist, corner, parameters, folder):
     folder = Path(folder)
     stdout, _ = phase_step.simulate(phase_step.sampler_deck(CLOCK, netlist, corner, parameters, folder), folder, "clock")
     return tone.clock_bench_figures(stdout, tone.read_edges(folder / "edges.txt"), corner)
+
+
+def run_twotone(netlist, corner, parameters, folder):
+    folder = Path(folder)
+    stdout, _ = phase_step.simulate(phase_step.sampler_deck(TWOTONE, netlist, corner, parameters, folder), folder,
+                                    "twotone")
+    return tone.twotone_figures(stdout)
+
+
+def twotone_forms(folder, jobs):
+    netlist = (ROOT / "cells" / "sampler.spice").read_text()
+    with ProcessPoolExecutor(jobs) as pool:
+        futures = [pool.submit(run_twotone, netlist, "tt", form, Path(folder) / f"twotone_n{form['npoints']}")
+                   for form in TWOTONE_FORMS]
+        results = [future.result() for future in futures]
+    print("| N | tone bins | im3_dbc | im3_low_dbc | im3_high_dbc |")
+    print("|---|---|---|---|---|")
+    for form, figures in zip(TWOTONE_FORMS, results):
+        print(f"| {form['npoints']} | {form['first_bin']}, {form['second_bin']} | {figures['im3_dbc']:.2f} | "
+              f"{figures['im3_low_dbc']:.2f} | {figures['im3_high_dbc']:.2f} |")
 
 
 def long_form(folder, jobs):
@@ -102,7 +126,7 @@ def skew_sweep(folder, jobs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/tone_runs.py", description=__doc__.split("\n")[0])
-    parser.add_argument("run", choices=("long", "skew"))
+    parser.add_argument("run", choices=("long", "twotone", "skew"))
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="ngspice processes at once (default: the cores this process may run on)")
     parser.add_argument("--folder", help="folder for the runs (default: a temporary one)")
@@ -112,6 +136,8 @@ def main(argv=None):
         try:
             if args.run == "long":
                 long_form(folder, args.jobs)
+            elif args.run == "twotone":
+                twotone_forms(folder, args.jobs)
             else:
                 skew_sweep(folder, args.jobs)
         except (phase_step.RunError, tone.ToneError, clock.ClockError, design.DesignError) as error:

@@ -17,7 +17,7 @@ Both commands create the Python environment in .venv themselves. The distortion 
 
 which prints HD2, HD3, IM2 and IM3 in dBc with their continuous, time-varying and sampling parts. doc/model.rst describes the model, its options and its limits.
 
-The whole sampler is drawn in schematic from the design file. After a change of design/sampler.json, `.venv/bin/python -m roavol.clock design/sampler.json --write` sizes the clock generator again for its fall time and skew, and `make sampler-views` writes the sampler's schematic, its netlist and the bench parameters. `signoff sim signoff/sampler.toml tone` runs the tone bench at every corner (also track and clock), and `.venv/bin/python tools/tone_runs.py long` or `skew` runs the longer characterisation of doc/sampler.rst. The nfet_01v8 tables it reads are under data/, and `make devices` measures them again with ngspice. `make study` reruns the fall-time study of one switch, the ngspice sweep that the model is compared with, on the cores that make is given (doc/fall_time_study.rst). `bash .ci/run` does what CI does: it installs what is missing, checks the tools, builds, runs `make test` and the whole sign-off, and prints signoff/pending.
+The whole sampler is drawn in schematic from the design file. After a change of design/sampler.json, `.venv/bin/python -m roavol.clock design/sampler.json --write` sizes the clock generator again for its fall time and skew, and `make sampler-views` writes the sampler's schematic, its netlist and the bench parameters. `signoff sim signoff/sampler.toml tone` runs the tone bench at every corner (also twotone, track, noise, pedestal and clock), and `.venv/bin/python tools/tone_runs.py long`, `twotone` or `skew` and `.venv/bin/python tools/noise_runs.py cap_low` or `seeds` run the longer characterisation of doc/sampler.rst. The nfet_01v8 tables it reads are under data/, and `make devices` measures them again with ngspice. `make study` reruns the fall-time study of one switch, the ngspice sweep that the model is compared with, on the cores that make is given (doc/fall_time_study.rst). `bash .ci/run` does what CI does: it installs what is missing, checks the tools, builds, runs `make test` and the whole sign-off, and prints signoff/pending.
 
 ## Tools
 
@@ -42,7 +42,7 @@ The Python package roavol pins numpy, scipy, sympy, optuna, spicelib, matplotlib
 | design/ | sampler.json, the one source of sizes |
 | cells/ | xschem schematics and their netlists, both generated |
 | layout/ | Magic Tcl scripts that draw each cell from the design file |
-| benches/ | ngspice decks. tone.sp and track.sp, which signoff runs for the specification, and clock.sp, which `signoff sim` runs, hold the sampler, with their post scripts roavol.tone and roavol.track. ron.sp and unitcap.sp hold the extracted cells. roavol.phase_step runs switch.sp, the phase-step bench of one switch, and roavol.track_hold runs track_hold.sp, its second simulation with continuous tracking. |
+| benches/ | ngspice decks. tone.sp, twotone.sp, track.sp, noise.sp and pedestal.sp, which signoff runs for the specification, and clock.sp, which `signoff sim` runs, hold the sampler, with their post scripts roavol.tone, roavol.track and roavol.noise. ron.sp and unitcap.sp hold the extracted cells. roavol.phase_step runs switch.sp, the phase-step bench of one switch, and roavol.track_hold runs track_hold.sp, its second simulation with continuous tracking. |
 | roavol/ | the Python package |
 | data/ | nfet_01v8 tables that `make devices` measures with ngspice, committed with their generator roavol.device |
 | study/ | the fall-time study's tables and plot, written by `make study` through roavol.study and study/plot.py |
