@@ -5,6 +5,8 @@ import math
 import re
 from pathlib import Path
 
+import numpy
+
 
 def read_object(path, error, missing=None):
     """The top-level object of a JSON file, or error raised with the file's name.
@@ -44,3 +46,25 @@ def stated(text, names, error) -> dict:
     if missing:
         raise error(f"the log does not state {', '.join(missing)}")
     return found
+
+
+def columns(path, names, error) -> numpy.ndarray:
+    """The rows of a table that ngspice's wrdata wrote, each a finite number for every name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise error(f"{path} cannot be read ({failure.strerror})") from None
+    rows = []
+    for number, line in enumerate(text.split("\n"), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise error(f"{path}, line {number}: not a row of numbers: {line.strip()!r}") from None
+        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
+            raise error(f"{path}, line {number}: not {len(names)} finite numbers ({', '.join(names)})")
+        rows.append(values)
+    if not rows:
+        raise error(f"{path} holds no rows")
+    return numpy.array(rows)

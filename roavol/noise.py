@@ -45,24 +45,7 @@ class NoiseError(ValueError):
 
 def read_record(path) -> numpy.ndarray:
     """Time and value columns that ngspice's wrdata wrote for one vector."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NoiseError(f"{path} cannot be read ({error.strerror})") from None
-    rows = []
-    for number, line in enumerate(text.split("\n"), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise NoiseError(f"{path}, line {number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise NoiseError(f"{path}, line {number}: not two finite numbers (time, value)")
-        rows.append(values)
-    if not rows:
-        raise NoiseError(f"{path} holds no rows")
-    return numpy.array(rows)
+    return files.columns(path, ("time", "value"), NoiseError)
 
 
 def gain(levels) -> float:

@@ -80,27 +80,12 @@ def worst_side(records, tone_bin) -> dict:
 
 def read_edges(path) -> dict:
     """Time and the two gate waveforms that ngspice's wrdata wrote as time-value pairs."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ToneError(f"{path} cannot be read ({error.strerror})") from None
-    rows = []
-    for number, line in enumerate(text.split("\n"), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ToneError(f"{path}, line {number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != 4 or not all(math.isfinite(value) for value in values):
-            raise ToneError(f"{path}, line {number}: not four finite numbers (time, gate_vcm, time, gate_input)")
-        if values[0] != values[2]:
-            raise ToneError(f"{path}, line {number}: the two time columns differ")
-        rows.append(values)
-    if len(rows) < 2:
-        raise ToneError(f"{path} holds {len(rows)} rows, too few for an edge")
-    data = numpy.array(rows)
+    data = files.columns(path, ("time", "gate_vcm", "time", "gate_input"), ToneError)
+    for number, row in enumerate(data, 1):
+        if row[0] != row[2]:
+            raise ToneError(f"{path}, row {number}: the two time columns differ")
+    if len(data) < 2:
+        raise ToneError(f"{path} holds {len(data)} rows, too few for an edge")
     if numpy.any(numpy.diff(data[:, 0]) <= 0):
         raise ToneError(f"{path}: the time column does not rise")
     return {"time": data[:, 0], "gate_vcm": data[:, 1], "gate_input": data[:, 3]}

@@ -120,8 +120,8 @@ def test_flat_record_fails():
 @pytest.mark.parametrize("text, message", [
     ("", "holds no rows"),
     ("0 1e-6\n2e-11 x\n", "line 2: not a row of numbers"),
-    ("0 1e-6\n2e-11 2e-6 3e-6\n", "line 2: not two finite numbers"),
-    ("0 1e-6\n2e-11 inf\n", "line 2: not two finite numbers"),
+    ("0 1e-6\n2e-11 2e-6 3e-6\n", "line 2: not 2 finite numbers"),
+    ("0 1e-6\n2e-11 inf\n", "line 2: not 2 finite numbers"),
 ])
 def test_garbled_record_fails(tmp_path, text, message):
     path = tmp_path / "record.txt"

@@ -179,7 +179,7 @@ def test_clock_bench_output(tmp_path):
     ("missing_level", "does not state swing_top_v"),
     ("infinite_level", "vcm_v = inf, not a finite number"),
     ("garbled_edges", "line 3: not a row of numbers"),
-    ("short_edges", "not four finite numbers"),
+    ("short_edges", "not 4 finite numbers"),
     ("flat_record", "holds no tone above rounding"),
 ])
 def test_missing_or_garbled_run_fails(tmp_path, case, message):

@@ -55,12 +55,17 @@ def run_twotone(netlist, corner, parameters, folder):
     return tone.twotone_figures(stdout)
 
 
-def twotone_forms(folder, jobs):
+def at_tt(runner, forms, folder, jobs):
+    """The figures of one bench at tt for each set of parameters, run side by side."""
     netlist = (ROOT / "cells" / "sampler.spice").read_text()
     with ProcessPoolExecutor(jobs) as pool:
-        futures = [pool.submit(run_twotone, netlist, "tt", form, Path(folder) / f"twotone_n{form['npoints']}")
-                   for form in TWOTONE_FORMS]
-        results = [future.result() for future in futures]
+        futures = [pool.submit(runner, netlist, "tt", form, Path(folder) / f"{runner.__name__}_n{form['npoints']}")
+                   for form in forms]
+        return [future.result() for future in futures]
+
+
+def twotone_forms(folder, jobs):
+    results = at_tt(run_twotone, TWOTONE_FORMS, folder, jobs)
     print("| N | tone bins | im3_dbc | im3_low_dbc | im3_high_dbc |")
     print("|---|---|---|---|---|")
     for form, figures in zip(TWOTONE_FORMS, results):
@@ -69,11 +74,7 @@ def twotone_forms(folder, jobs):
 
 
 def long_form(folder, jobs):
-    netlist = (ROOT / "cells" / "sampler.spice").read_text()
-    with ProcessPoolExecutor(jobs) as pool:
-        futures = [pool.submit(run_tone, netlist, "tt", form, Path(folder) / f"n{form['npoints']}")
-                   for form in LONG_FORMS]
-        results = [future.result() for future in futures]
+    results = at_tt(run_tone, LONG_FORMS, folder, jobs)
     print("| N | tone bin | sfdr_db | hd2_db | hd3_db | hd2_side_db |")
     print("|---|---|---|---|---|---|")
     for form, figures in zip(LONG_FORMS, results):
