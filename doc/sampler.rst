@@ -838,7 +838,8 @@ Sign-off
 
 ``signoff run signoff/sampler.toml`` holds the sfdr, sfdr_stretch, im3, bandwidth and noise rows on
 the schematic (the items ROW/schematic) at all eight corners, and the pedestal row over its 40
-mismatch samples at tt. The rows
+mismatch samples at tt. The locked pedestal row runs only those samples, so the configuration adds a
+row pedestal_corners that holds the same bounds at every corner, one run each without mismatch. The rows
 themselves stay open in signoff/pending until the layout exists. A goal can only bound the figures
 of rows, so the configuration adds a stretch row edge_gap that carries the least edge_gap_ps over
 the corners, and a [[goal]] holds that figure above zero. A corner whose tone run fails to print it
@@ -875,3 +876,48 @@ also fails the sfdr row.
 signoff's faults check cannot name goals as the check that catches a fault, so clock_order_edge runs
 test_clock.py's edge-order test of the clock bench at tt on the patched copy. signoff/pending keeps a
 row starting with 'tool:' for it.
+
+Time in CI
+----------
+
+``env HOME= CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 6c569ec took 1305 s in
+all. The bench times are the spans of each bench's run folders, in which signoff runs two corners
+side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+     - budget of the plan (s)
+   * - venv and build
+     - 36
+     - 300
+   * - make test
+     - 331
+     - 300
+   * - signoff drc, lvs, pex and the rest
+     - 14
+     - 600
+   * - signoff spec
+     - 638
+     - 1200
+   * - of which tone, twotone, track
+     - 102, 190, 17
+     - 
+   * - of which noise
+     - 293
+     - 
+   * - of which pedestal with its 40 mismatch samples
+     - 61
+     - 
+   * - signoff faults
+     - 299
+     - 900
+   * - total
+     - 1305
+     - 3300
+
+make test runs over its budget by 31 s. Its ngspice cases, the linear-switch noise run and the
+pedestal runs among them, run one after another on one core.
+
