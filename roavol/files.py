@@ -48,12 +48,17 @@ def stated(text, names, error) -> dict:
     return found
 
 
-def columns(path, names, error) -> numpy.ndarray:
-    """The rows of a table that ngspice's wrdata wrote, each a finite number for every name."""
+def read_text(path, error) -> str:
+    """The text of a file, or error raised with the file's name."""
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except OSError as failure:
         raise error(f"{path} cannot be read ({failure.strerror})") from None
+
+
+def columns(path, names, error) -> numpy.ndarray:
+    """The rows of a table that ngspice's wrdata wrote, each a finite number for every name."""
+    text = read_text(path, error)
     rows = []
     for number, line in enumerate(text.split("\n"), 1):
         if not line.strip():

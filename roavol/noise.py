@@ -129,11 +129,7 @@ def main(argv=None):
         return 2
     folder = Path(args.folder)
     try:
-        log = folder / "run.log"
-        try:
-            text = log.read_text()
-        except OSError as error:
-            raise NoiseError(f"{log} cannot be read ({error.strerror})") from None
+        text = files.read_text(folder / "run.log", NoiseError)
         result = figures(text, read_record(folder / "record.txt"))
     except NoiseError as error:
         print(f"noise error: {error}", file=sys.stderr)

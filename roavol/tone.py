@@ -204,11 +204,7 @@ def main(argv=None):
         return 2
     folder = Path(args.folder)
     try:
-        log = folder / "run.log"
-        try:
-            text = log.read_text()
-        except OSError as error:
-            raise ToneError(f"{log} cannot be read ({error.strerror})") from None
+        text = files.read_text(folder / "run.log", ToneError)
         if args.bench == "twotone":
             figures = twotone_figures(text)
         elif args.bench == "tone":

@@ -39,10 +39,7 @@ def main(argv=None):
         return 2
     log = Path(args.folder) / "run.log"
     try:
-        try:
-            text = log.read_text()
-        except OSError as error:
-            raise TrackError(f"{log} cannot be read ({error.strerror})") from None
+        text = files.read_text(log, TrackError)
         result = least(text)
     except TrackError as error:
         print(f"track error: {error}", file=sys.stderr)
