@@ -4,7 +4,7 @@ SCHEMATICS := $(CELLS) sampler
 PYTHON := .venv/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build schematics netlists layouts sampler-views bench-parameters devices study signoff test venv clean
+.PHONY: all build schematics netlists layouts sampler-views bench-parameters devices sizing-corners study signoff test venv clean
 
 all: build signoff
 
@@ -54,6 +54,10 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/design/sampler.tcl
 # nfet_01v8 tables committed under data/nfet_01v8
 devices: .venv/installed
 	$(PYTHON) -m roavol.device --all-corners --w 10u --l 0.15u
+
+# Corner parameters of the sizer under data/sizing, measured on the design file
+sizing-corners: .venv/installed layouts
+	$(PYTHON) -m roavol.corners design/sampler.json --write
 
 # Fall-time study under study/, on the cores this make may run on. The plot is
 # drawn even when the agreement misses its bar, and make then fails.

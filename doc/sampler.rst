@@ -6,6 +6,11 @@ generator and bit drivers. The tone, twotone, track, noise, pedestal and clock b
 netlist at the eight locked corners, and signoff holds every binding row of the specification on the
 schematic until the layout exists.
 
+The figures of this document were taken on the plan's design point, now kept as
+tests/cases/design_plan.json, before the sizer existed. ``roavol size`` has since chosen the sizes in
+design/sampler.json, and doc/sizing.rst gives the sized design's figures at the eight corners and its
+faults.
+
 Design
 ------
 
@@ -15,7 +20,7 @@ has its own bottom plate, one input switch from inp or inn, a bit driver to vref
 The terminating unit has only the driver to vrefn. Two Vcm switches tie the top plates to vcm and
 the cross switch joins them. All switches are nfet_01v8 with their body on vss.
 
-.. list-table:: Devices of one design point, from design/sampler.json
+.. list-table:: Devices of the plan's design point
    :header-rows: 1
 
    * - part
@@ -845,7 +850,7 @@ of rows, so the configuration adds a stretch row edge_gap that carries the least
 the corners, and a [[goal]] holds that figure above zero. A corner whose tone run fails to print it
 also fails the sfdr row.
 
-.. list-table:: Faults of this part
+.. list-table:: Faults of this part, on the plan's design
    :header-rows: 1
 
    * - fault

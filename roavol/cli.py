@@ -1,4 +1,4 @@
-"""The roavol command: roavol model and roavol device."""
+"""The roavol command: roavol model, roavol device and roavol size."""
 
 import argparse
 import json
@@ -100,11 +100,15 @@ def text(report):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("model", "device"):
-        print("usage: roavol model ... | roavol device ... (see roavol model --help)", file=sys.stderr)
+    if not argv or argv[0] not in ("model", "device", "size"):
+        print("usage: roavol model ... | roavol device ... | roavol size ... (see roavol model --help)", file=sys.stderr)
         return 2
     if argv[0] == "device":
         return device.main(argv[1:])
+    if argv[0] == "size":
+        from roavol import size
+
+        return size.main(argv[1:])
     args = model_parser().parse_args(argv[1:])
     try:
         report = evaluate(args)

@@ -407,6 +407,9 @@ class Result:
         return out
 
 
+PROBES = ("harmonic", "im3", "im2")
+
+
 def probes(tones):
     """The three probes: harmonics, the difference pair for IM3 and the sum pair for IM2."""
     w1 = 2 * math.pi * tones.frequency
@@ -415,20 +418,28 @@ def probes(tones):
 
 
 def figures(kernels, tones):
-    """Whole and per-part figures from the kernels of the three probes."""
-    harmonic, im3, im2 = kernels["harmonic"], kernels["im3"], kernels["im2"]
+    """Whole and per-part figures from the kernels of the three probes.
+
+    A probe left out of kernels leaves its figures at nan, which db() gives as None.
+    """
     amplitude, pair = tones.amplitude, tones.tone_amplitude
-    fundamental = abs(harmonic.total[1])
-    fundamental_pair = abs(im3.total[1])
+    absent = math.nan
 
     def of(name):
-        hd, im, sums = harmonic.part(name), im3.part(name), im2.part(name)
-        return Figures(hd2=amplitude / 2 * abs(hd[3] / 2) / fundamental,
-                       hd3=amplitude**2 / 4 * abs(hd[7] / 6) / fundamental,
-                       im2=pair * abs(sums[3] / 2) / fundamental_pair,
-                       im3=0.75 * pair**2 * abs(im[7] / 6) / fundamental_pair)
+        values = {"hd2": absent, "hd3": absent, "im2": absent, "im3": absent}
+        if "harmonic" in kernels:
+            hd, fundamental = kernels["harmonic"].part(name), abs(kernels["harmonic"].total[1])
+            values["hd2"] = amplitude / 2 * abs(hd[3] / 2) / fundamental
+            values["hd3"] = amplitude**2 / 4 * abs(hd[7] / 6) / fundamental
+        if "im3" in kernels:
+            im, fundamental_pair = kernels["im3"].part(name), abs(kernels["im3"].total[1])
+            values["im3"] = 0.75 * pair**2 * abs(im[7] / 6) / fundamental_pair
+            if "im2" in kernels:
+                values["im2"] = pair * abs(kernels["im2"].part(name)[3] / 2) / fundamental_pair
+        return Figures(**values)
 
-    return Result(of("total"), {name: of(name) for name in PARTS}, harmonic.total[1])
+    gain = kernels["harmonic"].total[1] if "harmonic" in kernels else complex(absent)
+    return Result(of("total"), {name: of(name) for name in PARTS}, gain)
 
 
 def single(switch, capacitance, tones):
@@ -459,15 +470,25 @@ def bottom_plate(input_switch, vcm_switch, capacitance, bottom, top, tones, read
     return figures(kernels, tones)
 
 
-def differential(kernels_of, tones, mismatch):
+def _wanted(tones, wanted):
+    table = probes(tones)
+    unknown = [name for name in wanted if name not in table]
+    if unknown:
+        raise ModelError(f"unknown probe {', '.join(unknown)} (known: {', '.join(table)})")
+    return {name: omegas for name, omegas in table.items() if name in wanted}
+
+
+def differential(kernels_of, tones, mismatch, wanted=PROBES):
     """Two sides driven in opposite sense, with k of side p and side n apart by mismatch.
 
     kernels_of(scale, omegas) gives one side's kernels with every switch's k scaled.
+    wanted names the probes to run, so that a caller needing only the harmonics
+    or only IM3 saves the others.
     """
     if not math.isfinite(mismatch) or mismatch <= 0 or mismatch >= 1:
         raise ModelError(f"mismatch is {mismatch}, but the even orders of a pair need a mismatch above 0 and under 1")
     kernels = {}
-    for name, omegas in probes(tones).items():
+    for name, omegas in _wanted(tones, wanted).items():
         positive = kernels_of(1 + mismatch / 2, omegas)
         negative = kernels_of(1 - mismatch / 2, omegas)
         kernels[name] = positive.combine(negative, -1.0, order_sign=True)
@@ -480,11 +501,11 @@ def single_differential(switch, capacitance, tones, mismatch):
 
 
 def bottom_plate_differential(input_switch, vcm_switch, capacitance, bottom, top, tones, mismatch,
-                              readout="driven", skew=0.0):
+                              readout="driven", skew=0.0, wanted=PROBES):
     def kernels_of(scale, omegas):
         return _bottom_plate_kernels(input_switch.scaled(scale), vcm_switch.scaled(scale), capacitance, bottom, top,
                                      omegas, readout, skew)
-    return differential(kernels_of, tones, mismatch)
+    return differential(kernels_of, tones, mismatch, wanted)
 
 
 def _channel(switch, level, near, far, physical):

@@ -17,9 +17,10 @@ def shipped_edges(tmp_path_factory):
 
 def test_shipped_generator_gives_the_design_edges_at_tt(shipped_edges):
     loaded = design.load(SHIPPED)
-    assert shipped_edges["fall_vcm_ps"] == pytest.approx(loaded.clock.fall_ps, rel=0.02)
-    assert shipped_edges["fall_input_ps"] == pytest.approx(loaded.clock.fall_ps, rel=0.02)
-    assert shipped_edges["skew_ps"] == pytest.approx(loaded.clock.skew_ps, rel=0.02)
+    # the generator's sizing stops within its tolerance of both targets
+    assert shipped_edges["fall_vcm_ps"] == pytest.approx(loaded.clock.fall_ps, rel=clock.TOLERANCE)
+    assert shipped_edges["fall_input_ps"] == pytest.approx(loaded.clock.fall_ps, rel=clock.TOLERANCE)
+    assert shipped_edges["skew_ps"] == pytest.approx(loaded.clock.skew_ps, rel=clock.TOLERANCE)
 
 
 def test_vcm_switch_opens_first(shipped_edges):

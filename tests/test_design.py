@@ -12,6 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SHIPPED = ROOT / "design" / "sampler.json"
 
+# The plan's starting sizes, on which the tests below state each expected value
+PLAN = CASES / "design_plan.json"
+PLAN_ARGUMENT = "tests/cases/design_plan.json"
+
 
 def run(*args):
     return subprocess.run([sys.executable, "-m", "roavol.design", *map(str, args)], capture_output=True, text=True, cwd=ROOT)
@@ -62,12 +66,17 @@ def test_values_at_limits_pass():
 
 def test_shipped_design_loads():
     loaded = design.load(SHIPPED)
-    assert loaded.input_switch == design.Size(w_um=60.0, l_um=0.15)
+    assert loaded.about.startswith("Sizes of the differential bottom-plate sampler")
     assert loaded.layout.finger_w_max_um == 5.0
 
 
+def test_plan_design_loads():
+    loaded = design.load(PLAN)
+    assert loaded.input_switch == design.Size(w_um=60.0, l_um=0.15)
+
+
 def test_input_switch_widths():
-    widths = design.input_switch_widths(design.load(SHIPPED))
+    widths = design.input_switch_widths(design.load(PLAN))
     assert list(widths) == ["b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "term"]
     assert widths["b7"] == 30.0
     assert widths["b2"] == 0.9375
@@ -75,20 +84,20 @@ def test_input_switch_widths():
 
 
 def test_fingers():
-    loaded = design.load(SHIPPED)
+    loaded = design.load(PLAN)
     assert design.fingers(20.0, loaded) == (4, 5.0)
     assert design.fingers(0.42, loaded) == (1, 0.42)
     assert design.fingers(5.001, loaded) == (2, 2.5)
 
 
 def test_fingers_under_min_width_fail():
-    narrow = dataclasses.replace(design.load(SHIPPED), layout=design.Layout(finger_w_max_um=0.5))
+    narrow = dataclasses.replace(design.load(PLAN), layout=design.Layout(finger_w_max_um=0.5))
     with pytest.raises(design.DesignError, match="splits into 2 fingers of 0.3 um"):
         design.fingers(0.6, narrow)
 
 
 def test_cells():
-    table = design.cells(design.load(SHIPPED))
+    table = design.cells(design.load(PLAN))
     assert table["unitcap"] == {"w": 1.8, "l": 1.8}
     assert table["input_switch_msb"] == {"w": 30.0, "wf": 5.0, "nf": 6, "l": 0.15}
     assert table["cross_switch"] == {"w": 20.0, "wf": 5.0, "nf": 4, "l": 0.15}
@@ -96,10 +105,10 @@ def test_cells():
 
 def test_command_line_tcl(tmp_path):
     out = tmp_path / "magic" / "design.tcl"
-    result = run("design/sampler.json", "--tcl", out)
+    result = run(PLAN_ARGUMENT, "--tcl", out)
     assert result.returncode == 0, result.stderr
     lines = out.read_text().splitlines()
-    assert lines[0] == "# Generated from design/sampler.json by roavol.design. Do not edit."
+    assert lines[0] == "# Generated from tests/cases/design_plan.json by roavol.design. Do not edit."
     assert "dict set design input_switch_msb nf 6" in lines
     assert len(lines) == 1 + 14
 
@@ -121,15 +130,15 @@ def test_contact_resistance_matches_hand_calculation():
     # 250 ohm um on each terminal over the 60.37125 um of one side's input
     # switches, plus half of the cross switch (25 ohm) beside two Vcm switches
     # in series (50 ohm)
-    loaded = design.load(SHIPPED)
+    loaded = design.load(PLAN)
     assert sum(design.input_switch_widths(loaded).values()) == pytest.approx(60.37125)
     assert design.contact_ohm(loaded) == pytest.approx(500 / 60.37125 + 0.5 * 25 * 50 / 75, rel=1e-9)
 
 
 def test_command_line_spice(tmp_path):
     out = tmp_path / "bench" / "sampler.spice"
-    result = run("design/sampler.json", "--spice", out)
+    result = run(PLAN_ARGUMENT, "--spice", out)
     assert result.returncode == 0, result.stderr
     lines = out.read_text().splitlines()
-    assert lines[0] == "* Generated from design/sampler.json by roavol.design. Do not edit."
+    assert lines[0] == "* Generated from tests/cases/design_plan.json by roavol.design. Do not edit."
     assert lines[1:] == [".param contact_ohm = 16.6154", ".param trunk_ohm = 5", ".param top_ohm = 5"]

@@ -9,6 +9,9 @@ from roavol import design, phase_step, sampler
 
 ROOT = Path(__file__).resolve().parent.parent
 SHIPPED = design.load(ROOT / "design" / "sampler.json")
+
+# The plan's starting sizes, whose device widths the tests below state
+PLAN = design.load(ROOT / "tests" / "cases" / "design_plan.json")
 NETLIST = ROOT / "cells" / "sampler.spice"
 
 
@@ -17,7 +20,7 @@ def by_role(devices, role):
 
 
 def test_arrays_hold_256_units_a_side_grouped_by_bit():
-    units = by_role(sampler.devices(SHIPPED), "array")
+    units = by_role(sampler.devices(PLAN), "array")
     assert len(units) == 512
     for side, top in (("p", "topp"), ("n", "topn")):
         for group, count in design.BIT_UNITS.items():
@@ -27,7 +30,7 @@ def test_arrays_hold_256_units_a_side_grouped_by_bit():
 
 
 def test_input_switches_scale_with_bit_weight():
-    switches = by_role(sampler.devices(SHIPPED), "input switch")
+    switches = by_role(sampler.devices(PLAN), "input switch")
     assert len(switches) == 18
     widths = {switch.name: switch.w for switch in switches}
     assert widths["input_p_b7"] == widths["input_n_b7"] == 30.0
