@@ -54,6 +54,7 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/design/sampler.tcl
 # nfet_01v8 tables committed under data/nfet_01v8
 devices: .venv/installed
 	$(PYTHON) -m roavol.device --all-corners --w 10u --l 0.15u
+	$(PYTHON) -m roavol.device --all-corners --w 10u --l 0.18u
 
 # Corner parameters of the sizer under data/sizing, measured on the design file
 sizing-corners: .venv/installed layouts

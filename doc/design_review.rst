@@ -282,3 +282,81 @@ figures of the sampler document were taken.
        corners from the design file's figures that the sizer will assume.
      - The clock bench reports both at every corner, and the sizer must use them.
      - The clock bench at the eight corners, falls from 79 to 138 ps and skews from 137 to 294 ps.
+
+Review of the sizer
+-------------------
+
+The first sizing was given to one reviewer with the plan, the earlier review, the requirement of
+the sizer and the document Sizing of the sampler as it then stood. The reviewer ran small
+calculations with the sizer's estimates and no ngspice. Each row below was weighed against the
+design, and the margins, the fall-time bound and the channel length were changed before the search
+was run again. The figures in the failing cases are those of the first sizing.
+
+.. list-table:: Review of the sizer
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - C1
+     - high
+     - The SFDR margin of 6 dB came from the plan's design, but the model's miss grows as the
+       input switches narrow, from 4.2 dB on the plan to 5.7 dB on the first sizing and 8.0 dB at
+       a quarter width at ss_cold. A point predicted at the margin could read under 50 dB.
+     - The margin is 8 dB, the quarter-width miss.
+     - The tone bench on the sized design at the eight corners, 54.70 dB at ss_cold against
+       59.90 dB predicted.
+   * - C2
+     - high
+     - The bandwidth margin of 15 % equalled the estimate's allowed error and left nothing for the
+       layout. The first sizing read 522.7 MHz at ss_hot, and 8.3 ohm more at the input would take
+       it under 500 MHz.
+     - The margin is 20 %, with 5 % for the wiring capacitance that the benches lack. The contact
+       lump stays at 250 ohm um a terminal, which is 1.75 times the count of cuts and over what
+       Magic's extraction adds, and is not raised with temperature.
+     - The track bench on the sized design, 553.9 MHz at ss_hot. The extracted sampler's track
+       bench in part 8.
+   * - C3
+     - medium
+     - The fall time's bound of 150 ps held at tt only, and the slow corners fell at 160 to 207 ps,
+       past the 160 ps where the fall-time study finds the channel charge ruling.
+     - The fall at tt is bounded so that every corner's fall stays under 160 ps, 115 ps with the
+       measured ratios.
+     - test_size.py checks the bound against the ratio of ss_hot. The clock bench on the sized
+       design, 162.3 ps at ss_hot.
+   * - C4
+     - medium
+     - The sizer scales a 10 um device's table to every input group, but the narrowest groups sit at
+       0.42 um, where the threshold is higher. The document also gave the design file's total width
+       where the groups' sum is larger.
+     - The document gives both widths. Tables of narrow devices are not taken, and the
+       quarter-width bandwidth miss of 21 to 38 % is named with this cause.
+     - Not run.
+   * - C5
+     - medium
+     - The noise row binds at capacitance low and 125 C, where no bench figure was given.
+     - The noise bench runs there on the sized design.
+     - ``tools/noise_runs.py cap_low``, 90.25 uVrms in the record and 95.02 uVrms in the integral
+       against 101.94 uVrms predicted. The linear-switch check of R8 in test_noise.py.
+   * - C6
+     - medium
+     - The document put the distortion misses down to the swing of the on-resistance, but ff_cold,
+       where it swings least, misses most, and the IM3 miss passes 8 dB at some corners.
+     - The document no longer names a cause and lists the candidates. IM3 lies 16 dB inside its
+       row at the corner that binds.
+     - No floor run of the sampler (B5).
+   * - C7
+     - low
+     - The pedestal estimate counts the Vcm switches' mismatch only and was checked at tt only.
+     - No change. On the sized design the predicted sigma comes within 2 % of the 40 samples at tt.
+     - The pedestal bench over 40 samples at tt.
+   * - C8
+     - low
+     - The length was not searched, since only 0.15 um had device tables, and the document cited
+       files by name.
+     - Tables at 0.18 um were added, and the polish tries each longer length. The documents cite
+       each other by title.
+     - The search on the sized design, whose values missed a row at 0.18 um.

@@ -8,8 +8,8 @@ schematic until the layout exists.
 
 The figures of this document were taken on the plan's design point, now kept as
 tests/cases/design_plan.json, before the sizer existed. ``roavol size`` has since chosen the sizes in
-design/sampler.json, and doc/sizing.rst gives the sized design's figures at the eight corners and its
-faults.
+design/sampler.json, and the document Sizing of the sampler gives the sized design's figures at the
+eight corners and its faults.
 
 Design
 ------

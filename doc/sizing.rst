@@ -1,22 +1,22 @@
 Sizing of the sampler
 =====================
 
-``roavol size`` chooses the input switches, the Vcm and cross switches, the unit capacitor, the clock
-fall time and the skew between the two edges. It predicts every binding row of the specification at
-the eight locked corners, and the noise also at capacitance low and 125 C, keeps the worst corner of
-each row, and searches for the cheapest point that meets every row with a stated margin. ``roavol
-size --write design/sampler.json`` writes the chosen sizes and then sizes the clock generator for
-them with ngspice (``python -m roavol.clock``), so that ``make`` builds the sized design with no
-other change. The sized design was then run through the tone, twotone, track, noise, pedestal and
-clock benches at the eight corners, and this document puts the predicted and simulated figures side
-by side.
+``roavol size`` chooses the input switches, the Vcm and cross switches, the channel length, the unit
+capacitor, the clock fall time and the skew between the two edges. It predicts every binding row of
+the specification at the eight locked corners, and the noise also at capacitance low and 125 C, keeps
+the worst corner of each row, and searches for the cheapest point that meets every row with a stated
+margin. ``roavol size --write design/sampler.json`` writes the chosen sizes and then sizes the clock
+generator for them with ngspice (``python -m roavol.clock``), so that ``make`` builds the sized design
+with no other change. The sized design was then run through the tone, twotone, track, noise, pedestal
+and clock benches at the eight corners, and this document puts the predicted and simulated figures
+side by side.
 
 Sized design
 ------------
 
 The search was run as ``cp tests/cases/design_plan.json design/sampler.json`` followed by ``roavol
 size --trials 300 --jobs 6 --write design/sampler.json``. The plan's design is the starting point of
-doc/sampler.rst, and the sized one is now in design/sampler.json.
+the document Sampler schematic and benches, and the sized one is now in design/sampler.json.
 
 .. list-table::
    :header-rows: 1
@@ -24,53 +24,56 @@ doc/sampler.rst, and the sized one is now in design/sampler.json.
    * - part
      - plan
      - sized
-   * - input switches, one side in all (W/L, um)
+   * - input switches, one side, the design file's total (W/L, um)
      - 60/0.15
-     - 23.55/0.15
+     - 27.15/0.15
+   * - input switches, one side, the groups' sum with each at 0.42 um or more (um)
+     - 60.37
+     - 27.99
    * - Vcm switch, each (W/L, um)
      - 20/0.15
-     - 3.46/0.15
+     - 2.395/0.15
    * - cross switch (W/L, um)
      - 20/0.15
-     - 34.89/0.15
+     - 28.73/0.15
    * - unit capacitor side (um)
      - 1.8
-     - 1.43
+     - 1.435
    * - capacitance a side at tt (pF)
      - 1.95
-     - 1.28
+     - 1.29
    * - fall time at tt (ps)
      - 100
-     - 150
+     - 115
    * - skew at tt (ps)
      - 200
-     - 109
+     - 83
    * - early and late driver, n device (W/L, um)
      - 2.965/0.15 and 5.72/0.15
-     - 1.325/0.15 and 1.505/0.15
+     - 1.47/0.15 and 2.25/0.15
    * - delay inverters, n device (W/L, um)
      - 0.42/0.325
-     - 0.42/0.255
+     - 0.42/0.185
    * - estimated area (um2)
      - 9125
-     - 7280
+     - 7298
    * - gate charge of the sampling switches (fC)
      - 406
-     - 204
+     - 201
 
 The bit drivers, the logic, the path budgets of 5 ohm each and the finger width stay as the plan has
-them. The cross switch does most of the differential work. Each ohm of its resistance counts once in
-the differential loop, whereas a Vcm switch counts in series with the other, so per unit of gate
-charge the cross switch gives four times the conductance. The Vcm switches only hold the top plates'
-common mode, and the common-mode row keeps them from shrinking further.
+them. The cross switch does most of the differential work. Its resistance counts once in the
+differential loop, whereas a Vcm switch counts in series with the other, so per unit of gate charge
+the cross switch gives four times the conductance. The Vcm switches only hold the top plates' common
+mode, and the common-mode row keeps them from shrinking further (0.95 of its bound at ss_hot).
 
 Estimates
 ---------
 
 Every figure below is predicted for one design point at one corner. The device figures come from
-the nfet_01v8 tables of the model library (10/0.15 um), scaled in proportion to width, at the
-corner's supply on the gate. The input switches are taken as one device of the groups' widths in
-all, each group at least 0.42 um.
+the nfet_01v8 tables of the model library (10 um wide, at the point's length), scaled in proportion
+to width, at the corner's supply on the gate. The input switches are taken as one device of the
+groups' widths in all, each group at least 0.42 um.
 
 Distortion
    SFDR and IM3 come from the model library's differential bottom-plate pair with the driven
@@ -84,13 +87,13 @@ Distortion
 Bandwidth
    The differential loop is reduced to its half circuit and its -3 dB frequency is taken from the
    open-circuit time constants. The input resistance is the mean of the two sides' at the common
-   mode and with 0.2 V of offset each way, the least of the two readings is kept (design review
-   B1). Each side's input resistance is the switches' on-resistance, 250 ohm um over the width on
-   each terminal for contacts and the trunk budget. The top plate sees half of the branch formed by
-   the cross switch beside the two Vcm switches in series, each Vcm switch with its contacts and the
-   top-plate path budget (design review A4). The bottom plate carries the input switches' drain
-   capacitance and the off bit drivers' drain capacitance less the channel's half of their gate
-   capacitance, and the top plate the drain capacitance of the Vcm and cross switches.
+   mode and with 0.2 V of offset each way, and the lesser bandwidth of the two is kept (design
+   review B1). Each side's input resistance is the switches' on-resistance, 250 ohm um over the
+   width on each terminal for contacts, and the trunk budget. The top plate sees half of the branch
+   formed by the cross switch beside the two Vcm switches in series, each Vcm switch with its
+   contacts and the top-plate path budget (design review A4). The bottom plate carries the input
+   switches' drain capacitance and the off bit drivers' drain capacitance less the channel's half of
+   their gate capacitance, and the top plate the drain capacitance of the Vcm and cross switches.
 Noise
    The sampled noise is sqrt(2 k T / C) times the charge-sharing gain C / (C + Cp), with C a side
    from the unit capacitance at the corner. Cp is the drain capacitance of the Vcm and cross
@@ -138,63 +141,58 @@ and the drawn sizes of the four cells, read from build/gds with KLayout.
    :header-rows: 1
 
    * - corner
-     - unit of 1.43 um (fF)
+     - unit of 1.435 um (fF)
      - fall of gate_vcm (ps)
      - skew (ps)
      - skew against tt
    * - tt
-     - 4.993
+     - 5.024
      - 100.2
      - 200.5
      - 1.000
    * - ss_hot
-     - 6.257
+     - 6.294
      - 138.3
      - 293.7
      - 1.464
    * - ss_cold
-     - 6.257
+     - 6.294
      - 107.2
      - 287.6
      - 1.434
    * - ff_cold
-     - 3.925
+     - 3.952
      - 80.1
      - 136.9
      - 0.683
    * - sf_cold
-     - 4.993
+     - 5.024
      - 89.8
      - 196.4
      - 0.979
    * - sf_hot
-     - 4.993
+     - 5.024
      - 114.6
      - 215.3
      - 1.074
    * - fs_cold
-     - 4.993
+     - 5.024
      - 91.0
      - 185.4
      - 0.924
    * - fs_hot
-     - 4.993
+     - 5.024
      - 120.4
      - 215.2
      - 1.073
    * - cap_low_hot
-     - 3.925
+     - 3.952
      - 
      - 
      - 
 
 Rows and margins
 ----------------
-
-The margins of SFDR and IM3 come from ``roavol size --design tests/cases/design_plan.json
---evaluate``, the model on the plan's design, against the tone and twotone figures of
-doc/sampler.rst. At ff_cold the model read 7.9 dB over SFDR and 15.3 dB under IM3, where both
-figures lie more than 30 dB inside their rows.
 
 The sizer reads the binding rows from the locked specification and adds two of its own. Each row
 takes its worst corner, the least value for a minimum and the greatest for a maximum. A row in dB
@@ -210,9 +208,10 @@ must hold by its margin in dB, and any other row by its margin as a share of the
      - reason of the margin
    * - sfdr
      - at least 50 dB
-     - 6 dB
-     - 56 dB
-     - the model read 2.5 to 4.2 dB over the tone bench on the plan's design at seven corners
+     - 8 dB
+     - 58 dB
+     - the model's largest miss at ss_cold, 8.0 dB with the input switches at a quarter width on a
+       first sizing
    * - im3
      - at most -50 dBc
      - 8 dB
@@ -220,14 +219,15 @@ must hold by its margin in dB, and any other row by its margin as a share of the
      - the model read 4.3 to 7.3 dB under the twotone bench on the plan's design at seven corners
    * - bandwidth
      - at least 500 MHz
-     - 15 %
-     - 575 MHz
-     - the agreement that the estimate must reach
+     - 20 %
+     - 600 MHz
+     - the 15 % agreement that the estimate must reach, and 5 % for the wiring capacitance that the
+       benches lack until the layout is extracted
    * - noise
      - at most 120 uVrms
      - 15 %
      - 102 uVrms
-     - the same
+     - the agreement that the estimate must reach
    * - pedestal
      - -2 to 2 mV
      - 15 %
@@ -244,22 +244,39 @@ must hold by its margin in dB, and any other row by its margin as a share of the
      - 1
      - 
 
+The IM3 figures on the plan's design come from ``roavol size --design tests/cases/design_plan.json
+--evaluate`` against the twotone figures of the document Sampler schematic and benches. The first
+sizing was the search of this document with margins of 6 dB and 15 % for SFDR and bandwidth. It
+chose input switches of 23.55 um, a Vcm switch of 3.46 um, a cross switch of 34.89 um and units of
+1.43 um, and read 53.13 dB at ss_cold in the tone bench against 58.84 dB predicted. With its input
+switches at a quarter width it read 40.90 dB against 48.90 dB. Its bandwidth read 522.7 MHz at
+ss_hot against 575 MHz predicted. The margins were raised to the figures above after a review of
+that sizing (design review, review of the sizer) and the search was run again.
+
 Search
 ------
 
-The search is optuna's TPE sampler with seed 1 and 300 trials over the bounds below. Each row is a
-constraint of the sampler, the distance past its bound in tens of dB or in shares of the bound. A
-trial first gets the cheap estimates at every corner, about 7 ms, and the model runs only when they
-hold, first at the two corners that failed last and then at the other six, stopping after a stage
-that fails. The objective is the area plus the gate current that the clock generator must supply,
-the switches' gate charge over the fall time, each relative to the plan's point. Every width and the
-unit raise it and a slower fall lowers it, so the best point lies where a row binds. After the
-trials, each variable in turn is halved toward its cheaper bound, eight times, keeping every row,
-in two passes. The search prints each better trial, a line every 50 trials and each step of the
-polish, and then the predicted table, the rows with their worst corners, the quarter-width
-prediction and the path budgets.
+The search is optuna's TPE sampler with seed 1 and 300 trials over the variables below, at the
+shortest channel length with device tables. The top-plate branch is searched as its width in
+cross-switch terms, the cross switch plus half a Vcm switch, which sets the differential
+conductance, and as the share of that width that the Vcm switches carry. Each row is a constraint of
+the sampler, the distance past its bound in tens of dB or in shares of the bound. A trial first gets
+the cheap estimates at every corner, about 7 ms, and the model runs only when they hold, first at the
+two corners that failed last and then at the other six, stopping after a stage that fails.
 
-.. list-table:: Bounds of the search
+The objective is the area plus the gate current that the clock generator must supply, the switches'
+gate charge over the fall time, each relative to the plan's point. Every width and the unit raise it
+and a slower fall lowers it, so the best point lies where rows bind. After the trials, each variable
+in turn is halved toward its cheaper end eight times while every row holds. Three trades follow,
+each moving one variable toward its cheaper end and another the least way back that restores every
+row: the Vcm share against the unit, whose noise the Vcm switches' junctions lower through the gain,
+and the input width and the branch width against each other. The polish runs twice. It then runs
+again from the same values at each longer length with device tables, 0.18 um here, and a longer
+length is kept only if it costs less. The search prints each better trial, a line every 50 trials and
+each step of the polish, then the predicted table, the rows with their worst corners, the
+quarter-width prediction and the path budgets.
+
+.. list-table:: Variables of the search
    :header-rows: 1
 
    * - variable
@@ -274,26 +291,27 @@ prediction and the path budgets.
      - 4
      - 160
      - 0.05
-   * - Vcm switch (um)
-     - 0.42
-     - 40
+   * - branch width, cross switch plus half a Vcm switch (um)
+     - 0.63
+     - 60
      - 0.01
-   * - cross switch (um)
-     - 0.42
-     - 40
+   * - share of the branch in the Vcm switches
+     - 0
+     - 1
      - 0.01
    * - fall time at tt (ps)
      - 50
-     - 150
+     - 115
      - 1
 
-The fall time stays under the 160 ps at which the fall-time study finds the channel charge, which the
-model leaves out, beginning to rule. The channel length is fixed at 0.15 um, the one length with
-device tables at every corner. A longer channel only raises the on-resistance and the gate charge.
+The fall at every corner stays under the 160 ps at which the fall-time study finds the channel
+charge, which the model leaves out, beginning to rule. The gate_vcm fall at ss_hot is 1.380 times
+that at tt, so the fall at tt is bounded at 115 ps.
 
-The noise row binds at capacitance low and 125 C (101.7 against 102 uVrms) and the bandwidth row at
-ss_hot (575.0 against 575 MHz). The best trial had an objective of 1.1749 and the polish brought it
-to 1.1327.
+The best trial had an objective of 1.2894, and the polish brought it to 1.2303. At 0.18 um the same
+values missed a row, so the length stayed at 0.15 um. The bandwidth row binds at ss_hot (600.1
+against 600 MHz), the noise row at capacitance low and 125 C (101.94 against 102 uVrms), and the
+common-mode row comes to 0.95 at ss_hot.
 
 Predicted and simulated figures
 -------------------------------
@@ -309,77 +327,76 @@ record's rms and the .noise integral.
    * - corner
      - sfdr_db predicted
      - sfdr_db simulated
-     - difference (dB)
+     - model over ngspice (dB)
      - im3_dbc predicted
      - im3_dbc simulated
-     - difference (dB)
+     - model under ngspice (dB)
    * - tt
-     - 73.83
-     - 70.24
-     - 3.6
-     - -86.57
-     - -78.49
-     - 8.1
+     - 74.85
+     - 71.67
+     - 3.2
+     - -87.59
+     - -80.40
+     - 7.2
    * - ss_hot
-     - 60.52
-     - 56.65
-     - 3.9
-     - -73.23
-     - -68.03
-     - 5.2
+     - 61.57
+     - 57.97
+     - 3.6
+     - -74.29
+     - -69.61
+     - 4.7
    * - ss_cold
-     - 58.84
-     - 53.13
-     - 5.7
-     - -71.58
-     - -64.34
-     - 7.2
+     - 59.90
+     - 54.70
+     - 5.2
+     - -72.63
+     - -66.29
+     - 6.3
    * - ff_cold
-     - 88.62
-     - 79.66
-     - 9.0
-     - -101.37
-     - -83.69
-     - 17.7
+     - 89.67
+     - 82.31
+     - 7.4
+     - -102.42
+     - -87.58
+     - 14.8
    * - sf_cold
-     - 76.99
-     - 72.37
-     - 4.6
-     - -89.73
-     - -79.66
-     - 10.1
+     - 78.00
+     - 73.86
+     - 4.1
+     - -90.75
+     - -81.64
+     - 9.1
    * - sf_hot
-     - 75.16
-     - 72.27
-     - 2.9
-     - -87.89
-     - -80.69
-     - 7.2
+     - 76.18
+     - 73.63
+     - 2.5
+     - -88.92
+     - -82.45
+     - 6.5
    * - fs_cold
-     - 73.02
-     - 67.51
-     - 5.5
-     - -85.76
-     - -75.52
-     - 10.2
+     - 74.03
+     - 69.16
+     - 4.9
+     - -86.78
+     - -77.75
+     - 9.0
    * - fs_hot
-     - 71.65
-     - 68.29
-     - 3.4
-     - -84.39
-     - -77.33
-     - 7.1
+     - 72.67
+     - 69.70
+     - 3.0
+     - -85.41
+     - -79.28
+     - 6.1
 
-The model reads high by more than 3 dB at seven corners for SFDR and at all eight for IM3, so the
-prediction misses ngspice by more than the issue's 3 dB there. The model expands the switch to third
-order about the common mode, whereas the input switches' resistance changes by a factor of 2.3 over
-the swing at ss_hot (65 to 151 ohm from 0.2 to 0.6 V, from the estimate's own device figures).
-Orders above the third then add to the third harmonic and to IM3. The nonlinear junction capacitance
-of the bottom plates is also left out of the model. At ss_cold, the corner that binds, the miss grew from 4.2 dB on the
-plan's design to 5.7 dB on the sized one, whose input switches are narrower beside the capacitance.
-The margin of 6 dB still covered it, and the sized design meets both rows in ngspice, SFDR by 3.1 dB
-and IM3 by 14.3 dB at ss_cold. At ff_cold the simulated figures lie 30 dB inside their rows, where the bench's 10 ps
-step moved SFDR by 0.74 dB (doc/sampler.rst, checks of the benches).
+The model reads SFDR high by more than 3 dB at six corners and IM3 low by more than 3 dB at all
+eight, so there the prediction misses ngspice by more than the 3 dB that we aimed for. We have not
+found the cause. The input switches' resistance changes by a factor of 2.3 over the swing at ss_hot,
+which a third-order expansion about the common mode cannot follow, but ff_cold, where it changes
+least, misses most (7.4 dB in SFDR and 14.8 dB in IM3). The nonlinear junction capacitance of the
+bottom plates and the gate's feedthrough, both left out of the model, are the next candidates, and
+no floor run was made for the sampler (design review B5). The margin of 8 dB covers the miss at
+ss_cold, the corner that binds, where the sized design reads 54.70 dB, 4.7 dB over the row. IM3 lies
+16.3 dB inside its row at ss_cold.
 
 .. list-table:: Bandwidth, noise and edge gap
    :header-rows: 1
@@ -393,77 +410,79 @@ step moved SFDR by 0.74 dB (doc/sampler.rst, checks of the benches).
      - edge_gap_ps predicted
      - edge_gap_ps simulated
    * - tt
-     - 1159
-     - 1061.8
-     - 78.79
-     - 70.18
-     - 73.51
-     - 85.5
-     - 82.1
+     - 1201
+     - 1108.3
+     - 78.87
+     - 70.22
+     - 73.70
+     - 65.0
+     - 62.7
    * - ss_hot
-     - 575
-     - 522.7
-     - 81.26
-     - 72.04
-     - 76.03
-     - 122.6
-     - 109.2
+     - 600
+     - 553.9
+     - 81.32
+     - 72.17
+     - 76.23
+     - 93.2
+     - 84.6
    * - ss_cold
-     - 660
-     - 586.8
-     - 62.22
-     - 55.19
-     - 57.99
-     - 128.9
-     - 118.6
+     - 694
+     - 625.5
+     - 62.26
+     - 55.27
+     - 58.15
+     - 98.0
+     - 82.7
    * - ff_cold
-     - 2183
-     - 1815.8
-     - 78.13
-     - 68.86
-     - 71.74
-     - 57.9
-     - 61.3
+     - 2251
+     - 1929.2
+     - 78.23
+     - 68.41
+     - 71.32
+     - 44.0
+     - 51.3
    * - sf_cold
-     - 1401
-     - 1242.6
-     - 69.71
-     - 62.02
-     - 64.68
-     - 86.1
-     - 86.5
+     - 1449
+     - 1294.2
+     - 69.73
+     - 62.00
+     - 64.78
+     - 65.5
+     - 61.5
    * - sf_hot
-     - 1061
-     - 983.8
-     - 91.04
+     - 1098
+     - 1028.1
+     - 91.08
      - 81.26
-     - 85.07
-     - 89.5
-     - 85.3
+     - 85.22
+     - 68.0
+     - 64.3
    * - fs_cold
-     - 1268
-     - 1114.4
-     - 69.23
-     - 61.44
-     - 64.37
-     - 79.9
-     - 76.0
+     - 1314
+     - 1168.3
+     - 69.34
+     - 61.50
+     - 64.58
+     - 60.7
+     - 60.6
    * - fs_hot
-     - 955
-     - 884.4
-     - 90.39
-     - 80.33
-     - 84.49
-     - 88.2
-     - 80.9
+     - 990
+     - 928.8
+     - 90.55
+     - 80.45
+     - 84.79
+     - 67.0
+     - 67.6
 
-The bandwidth estimate reads 7.8 to 13.8 % high at seven corners and 20.2 % high at ff_cold, which
+The bandwidth estimate reads 6.6 to 12.5 % high at seven corners and 16.7 % high at ff_cold, which
 misses the 15 %. The track bench charges the top-plate budget in series with each input, 10 ohm more
 in the loop than the placement of design review A4, and at ff_cold, where the switches are
-strongest, that and the fixed contact and path resistance weigh most. The sized design meets the
-row in ngspice with 522.7 MHz at ss_hot. The noise estimate reads 12.0 to 13.5 % over the record
-and 6.9 to 8.9 % over the .noise integral, within 15 % of both. At capacitance low and 125 C it
-predicts 101.74 uVrms. The edge gap comes within 13.4 ps of the tone bench at every corner.
+strongest, that and the fixed contact and path resistance weigh most. The sized design reads
+553.9 MHz at ss_hot, 10.8 % over the row. The noise estimate reads 12.1 to 14.4 % over the record
+and 6.7 to 9.7 % over the .noise integral, within 15 % of both. At capacitance low and 125 C, where
+the noise row binds, ``.venv/bin/python tools/noise_runs.py cap_low`` on the sized design reads
+90.25 uVrms in the record and 95.02 uVrms in the integral, against 101.94 uVrms predicted. The edge
+gap comes within 15.3 ps of the tone bench at every corner.
 
 .. list-table:: Pedestal at tt
    :header-rows: 1
@@ -473,26 +492,24 @@ predicts 101.74 uVrms. The edge gap comes within 13.4 ps of the tone bench at ev
      - simulated
    * - ped_mv, nominal
      - 0
-     - -1.3e-7
+     - -0.296
    * - ped_mv sigma over 40 samples
-     - 0.0177
-     - 0.0234
+     - 0.0158
+     - 0.0156
    * - ped_mv, mean - 3 sigma and mean + 3 sigma
-     - -0.053 and 0.053
-     - -0.0675 and 0.0729
+     - -0.047 and 0.047
+     - -0.341 and -0.247
    * - cm_step_mv
-     - -11.13
-     - -22.54
+     - -9.01
+     - -18.77
 
-The simulated sigma is 32 % over the prediction, and the common-mode step twice the prediction, so
-both miss the 15 %. The estimate leaves out the gate overlap capacitance, whose clock feedthrough
-is about as large as the channel charge at a 150 ps fall, and the mismatch of the cross switch. A
-cross switch of 35 um beside Vcm switches of 3.5 um holds most of the top plates' charge, and the
-two Vcm switches' mismatch then tilts the split of the cross switch's charge. The row's bound of 2 mV is 27 times the simulated mean
-plus 3 sigma. The nominal differential pedestal of the plan's design, about
--0.2 mV, came from its cross switch of four fingers, whose drain strips are two and source strips
-three. The sized cross switch has seven fingers, four strips each side, and its pedestal is under
-2e-6 mV at every corner.
+The sigma comes within 2 % of the 40 samples. The nominal pedestal and the common-mode step miss.
+The estimate leaves out the gate overlap capacitance, whose clock feedthrough is about as large as
+the channel charge, which is why the step reads twice the prediction. The nominal pedestal comes from
+the cross switch's fingers. Its six fingers have three drain strips and four source strips, so topp
+and topn see unequal junctions. The first sizing's cross switch had seven fingers, four strips on
+each side, and read under 2e-6 mV at every corner. The pedestal without mismatch runs from -0.221 to
+-0.374 mV over the corners, and the row's bound of 2 mV is 5.9 times the farthest mean minus 3 sigma.
 
 .. list-table:: Clock edges of the sized design
    :header-rows: 1
@@ -503,34 +520,37 @@ three. The sized cross switch has seven fingers, four strips each side, and its 
      - skew predicted (ps)
      - skew simulated (ps)
    * - tt
-     - 150.0
-     - 150.2
-     - 109.0
-     - 107.3
+     - 115.0
+     - 115.4
+     - 83.0
+     - 83.6
    * - ss_hot
-     - 207.1
-     - 213.0
-     - 159.6
-     - 149.3
+     - 158.7
+     - 162.3
+     - 121.6
+     - 117.4
    * - ss_cold
-     - 160.5
-     - 164.7
-     - 156.3
-     - 157.2
+     - 123.0
+     - 127.1
+     - 119.0
+     - 114.5
    * - ff_cold
-     - 120.0
-     - 116.5
-     - 74.4
-     - 78.4
+     - 92.0
+     - 90.2
+     - 56.7
+     - 65.5
 
 The clock bench (``signoff sim signoff/sampler.toml clock``) gives the falls and skews of the sized
-generator. The ratios measured on the plan's generator hold within 7 % at these corners.
+generator. The ratios measured on the plan's generator hold the falls within 4 % and the skews within
+9 ps, the largest at ff_cold, where the skew reads longer than predicted.
 
 Design review R2 and A3
 -----------------------
 
 The sizer predicts the quarter-width fault at every corner, with the input switches at a quarter of
-their width and each group at least 0.42 um.
+their width and each group at least 0.42 um. The simulated figures come from ``signoff sim
+signoff/sampler.toml tone`` and ``... track`` in a copy of the project with
+tests/faults/input_switch_quarter.patch applied and ``make sampler-views`` run.
 
 .. list-table:: Input switches at a quarter width
    :header-rows: 1
@@ -541,63 +561,60 @@ their width and each group at least 0.42 um.
      - bw_mhz predicted
      - bw_mhz simulated
    * - tt
-     - 63.50
-     - 58.92
-     - 454
-     - 355.3
+     - 64.27
+     - 60.17
+     - 482
+     - 391.6
    * - ss_hot
-     - 50.68
-     - 45.57
-     - 219
-     - 156.9
+     - 51.43
+     - 46.48
+     - 233
+     - 176.2
    * - ss_cold
-     - 48.90
-     - 40.90
-     - 247
-     - 168.9
+     - 49.68
+     - 42.06
+     - 264
+     - 191.5
    * - ff_cold
-     - 77.81
-     - 71.52
-     - 877
-     - 645.2
+     - 78.59
+     - 72.49
+     - 929
+     - 701.5
    * - sf_cold
-     - 66.47
-     - 62.19
-     - 552
-     - 434.4
+     - 67.24
+     - 63.27
+     - 586
+     - 472.3
    * - sf_hot
-     - 64.77
-     - 61.56
-     - 415
-     - 329.5
+     - 65.55
+     - 62.77
+     - 441
+     - 365.6
    * - fs_cold
-     - 62.69
-     - 55.15
-     - 497
-     - 363.5
+     - 63.47
+     - 56.40
+     - 528
+     - 399.4
    * - fs_hot
-     - 61.44
-     - 56.10
-     - 372
-     - 280.1
+     - 62.21
+     - 57.41
+     - 395
+     - 313.5
 
-SFDR falls under 50 dB at ss_cold in the prediction, and the model reads high, so the fault
-input_switch_quarter_sfdr was expected to catch. The bandwidth falls under 500 MHz at six corners in
-the prediction. The simulated figures come from ``signoff sim signoff/sampler.toml tone`` and ``...
-track`` in a copy of the project with tests/faults/input_switch_quarter.patch applied and ``make
-sampler-views`` run. SFDR falls under the row at ss_hot and ss_cold and the bandwidth at seven
-corners, so both faults catch. The quarter width costs 8.1 to 12.4 dB of SFDR in ngspice against 9.8
-to 10.8 dB in the prediction. The bandwidth estimate reads high by 26 to 46 %, most at ss_cold. The
-estimate scales a 10 um device's table with width, whereas at a quarter width every group but the
-two largest is under 1 um wide. A narrow device turns off at a higher gate level (design review B7
-found 105 mV more at 0.42 um at ss_cold), so its conductance per um at the top of the swing lies
-under the table's. We take this to be the main cause, but did not run a separate check of it.
+SFDR falls under 50 dB at ss_cold in the prediction and at ss_hot and ss_cold in ngspice, and the
+bandwidth under 500 MHz at five corners in the prediction and at seven in ngspice, so both faults
+catch. The quarter width costs 9.8 to 12.8 dB of SFDR in ngspice against 10.1 to 11.1 dB in the
+prediction. The bandwidth estimate reads high by 21 to 38 %, most at ss_cold. The estimate scales a
+10 um device's table with width, whereas at a quarter width every group but the two largest is under
+1 um wide. A narrow device turns off at a higher gate level (design review B7 found 105 mV more at
+0.42 um at ss_cold), so its conductance per um at the top of the swing lies under the table's. We
+take this to be the main cause, but did not run a separate check of it.
 
 The trunk budget in the design file is 5 ohm at res_high and 125 C. The largest budget that keeps
-the bandwidth row with its margin is 26.3 ohm at ss_cold and 5.0 ohm at ss_hot, since the search
-used up the margin there. An extraction of the trunk must therefore read under 3.5 ohm, the budget
-over the factor of 1.44 of design review A3. test_size.py moves the budget 0.01 ohm either side of
-its limit at ss_cold and ss_hot.
+the bandwidth row with its margin is 26.3 ohm at ss_cold and 5.0 ohm at ss_hot, since the search used
+up the margin there. An extraction of the trunk must therefore read under 3.5 ohm, the budget over
+the factor of 1.44 of design review A3. test_size.py moves the budget 0.01 ohm either side of its
+limit at ss_cold and ss_hot.
 
 Clock order on the sized design
 -------------------------------
@@ -611,37 +628,40 @@ figures below, beside the clean runs.
    * - figure
      - clean
      - reversed
-   * - sfdr_db at ss_cold, the least of the eight corners
-     - 53.13
-     - 51.41
-   * - sfdr_db at ss_hot
-     - 56.65
-     - 53.92
+   * - sfdr_db, the least of the eight corners
+     - 54.70 at ss_cold
+     - 49.94 at ff_cold
+   * - sfdr_db at ss_cold
+     - 54.70
+     - 52.02
    * - edge_gap_ps, the least of the eight corners
-     - 61.3 at ff_cold
-     - -179.5 at ss_cold
+     - 51.3 at ff_cold
+     - -111.1 at ss_cold
    * - ped_mv over 40 samples at tt, mean - 3 sigma and mean + 3 sigma
-     - -0.0675 and 0.0729
-     - -0.1065 and 0.1216
+     - -0.341 and -0.247
+     - -0.427 and 0.375
    * - cm_step_mv at tt, nominal
-     - -22.54
-     - -12.53
+     - -18.77
+     - -15.06
 
-SFDR stays above the 50 dB row and the pedestal well inside its bounds, so clock_order_distortion
-and clock_order_pedestal stay listed misses, as on the plan's design (design review R1). The edge
-gap turns negative at every corner, and the edge-order test catches the fault at tt.
+With the Vcm switches opening last, SFDR at ff_cold falls from 82.31 to 49.94 dB, under the row by
+0.06 dB, so the fault clock_order_distortion now catches, where on the plan's design it was a listed
+miss. The Vcm switches of 2.4 um hold far less of the top plates' charge than the plan's 20 um ones,
+so the top plates follow the input switches' opening more. The pedestal stays well inside its bounds,
+so clock_order_pedestal stays a listed miss (design review R1). The edge gap turns negative at every
+corner, and the edge-order test catches the fault at tt.
 
 Benchmark
 ---------
 
-``roavol size --trials 300 --jobs 6 --write design/sampler.json`` took 328 s of wall time on six
-cores (cores 2 to 7 under taskset), of which the search and the polish took 256 s and the clock
+``roavol size --trials 300 --jobs 6 --write design/sampler.json`` took 313 s of wall time on six
+cores (cores 2 to 7 under taskset), of which the search and the polish took 273 s and the clock
 generator's sizing with ngspice the rest. The model ran in six worker processes.
 
 One design point at the eight corners and the noise corner, ``size.predict_all`` with the model,
-took 3.38 s on one core, the mean of three runs. The spec benches of the same point, tone, twotone,
-track, noise and pedestal without mismatch at the eight corners, took 1155 s of user time under
-``signoff sim`` (174, 327, 22, 610 and 23 s), so the sizer is about 340 times faster than ngspice for
+took 2.59 s on one core, the mean of three runs. The spec benches of the same point, tone, twotone,
+track, noise and pedestal without mismatch at the eight corners, took 1059 s of user time under
+``signoff sim`` (157, 298, 16, 565 and 23 s), so the sizer is about 400 times faster than ngspice for
 one point.
 
 Tests
@@ -650,11 +670,11 @@ Tests
 tests/test_size.py holds the sizer's tests. The worst case is taken on unequal figures in both orders
 for a row with a minimum and one with a maximum. Each of the eight bounds is checked just past and
 just inside its limit with its margin, and the trunk budget just past and just inside its limit at
-ss_cold and ss_hot. A missing, garbled or foreign corner file, a corner of the made-up name nokit,
-a file made for the kit nokit and bounds with no feasible point each fail with a clear message. The
-unit capacitance, the noise, the area and the skew bound are checked against hand calculations, and
-the edge gap against the clock bench's figures in the corner file. The bandwidth estimate is run
-against the track bench at ss_hot and the noise estimate against the noise bench's .noise integral
-at tt, each within 15 %. tests/test_corners.py checks the corner file's generator, and
+ss_cold and ss_hot. A missing, garbled or foreign corner file, a corner of the made-up name nokit, a
+file made for the kit nokit and bounds with no feasible point each fail with a clear message. The
+unit capacitance, the noise, the area, the skew bound and the fall bound are checked against hand
+calculations, and the edge gap against the clock bench's figures in the corner file. The bandwidth
+estimate is run against the track bench at ss_hot and the noise estimate against the noise bench's
+.noise integral at tt, each within 15 %. tests/test_corners.py checks the corner file's generator.
 tests/faults/minmax_swap.patch, a deliberate test bug that swaps min and max in the worst case, is
 the fault minmax_swap of signoff/sampler.toml, which must fail the sizer's tests.

@@ -62,19 +62,27 @@ RES_HIGH_HOT = 1.44
 # the clock generator's sizing.
 SKEW_MARGIN = 2.0
 
-# Each row must hold by its margin. On the plan's design the model read 2.5 to
-# 4.2 dB over the tone bench's SFDR and 4.3 to 7.3 dB under its IM3 at the
-# corners other than ff_cold, and the other estimates must come within 15 % of
-# their benches.
-MARGINS = {"sfdr": 6.0, "im3": 8.0, "bandwidth": 0.15, "noise": 0.15, "pedestal": 0.15}
+# Each row must hold by its margin. The model read up to 5.7 dB over the tone
+# bench's SFDR at ss_cold on a first sizing and 8.0 dB with its input switches
+# at a quarter width, and up to 7.3 dB under the twotone bench's IM3 on the
+# plan's design at the corners other than ff_cold. The other estimates must come
+# within 15 % of their benches, and the bandwidth keeps 5 % more for the wiring
+# capacitance that the benches lack until the layout is extracted.
+MARGINS = {"sfdr": 8.0, "im3": 8.0, "bandwidth": 0.20, "noise": 0.15, "pedestal": 0.15}
 DECIBELS = ("dB", "dBc")
 
-# Bounds of the search. The fall time stays where the fall-time study finds the
-# model within 3 dB of ngspice, under the 160 ps where the channel charge that
-# the model leaves out begins to rule.
-BOUNDS = {"unit_um": (1.0, 2.5), "input_w_um": (4.0, 160.0), "vcm_w_um": (0.42, 40.0), "cross_w_um": (0.42, 40.0),
-          "fall_ps": (50.0, 150.0)}
-STEPS = {"unit_um": 0.005, "input_w_um": 0.05, "vcm_w_um": 0.01, "cross_w_um": 0.01, "fall_ps": 1.0}
+# Bounds of the search. The fall time at tt is bounded so that the fall at the
+# slowest corner stays where the fall-time study finds the model within 3 dB
+# of ngspice, under the 160 ps where the channel charge that the model leaves
+# out begins to rule.
+FALL_LIMIT_PS = 160.0
+BOUNDS = {"unit_um": (1.0, 2.5), "input_w_um": (4.0, 160.0), "branch_w_um": (0.63, 60.0), "vcm_share": (0.0, 1.0),
+          "fall_ps": (50.0, None)}
+STEPS = {"unit_um": 0.005, "input_w_um": 0.05, "branch_w_um": 0.01, "vcm_share": 0.01, "fall_ps": 1.0}
+
+# The polish moves each variable toward the end where the objective falls.
+CHEAPER = {"input_w_um": "low", "branch_w_um": "low", "vcm_share": "low", "unit_um": "low", "fall_ps": "high"}
+TRADES = (("vcm_share", "unit_um"), ("input_w_um", "branch_w_um"), ("branch_w_um", "input_w_um"))
 TRIALS = 300
 SEED = 1
 
@@ -357,23 +365,22 @@ class Context:
     top_ohm: float
     bit_driver_w_um: float
 
-    def table(self, name):
-        """The device table of a corner; a noise corner takes the tt devices."""
+    def table(self, name, length_um):
+        """The device table of a corner and length; a noise corner takes the tt devices."""
         entry = self.parameters.corners[name]
-        return device_table("tt" if entry.noise_only else name)
+        return device_table("tt" if entry.noise_only else name, length_um)
 
 
 _TABLES = {}
 
 
-def device_table(name):
-    if name not in _TABLES:
-        _TABLES[name] = device.load(name, TABLE_W, TABLE_L)
-    return _TABLES[name]
+def device_table(name, length_um):
+    if (name, length_um) not in _TABLES:
+        _TABLES[name, length_um] = device.load(name, TABLE_W, length_um * 1e-6)
+    return _TABLES[name, length_um]
 
 
 TABLE_W = 10e-6
-TABLE_L = 0.15e-6
 
 
 def lengths(folder=device.DATA) -> list:
@@ -385,7 +392,7 @@ def lengths(folder=device.DATA) -> list:
             found.append(nanometres / 1000)
     if not found:
         raise SizeError(f"{folder}: no nfet_01v8 table of width {TABLE_W * 1e6:g} um at every corner")
-    return found
+    return sorted(found)
 
 
 def input_width(point):
@@ -412,7 +419,7 @@ def predict(point, context, name, distortion=True) -> dict:
     """Every figure of one design point at one corner; a noise corner gives its noise alone."""
     entry = context.parameters.corners[name]
     vdd, temperature = entry.corner.vdd, entry.corner.temp
-    table = context.table(name)
+    table = context.table(name, point.length_um)
     capacitance = design_file.TOTAL_UNITS * entry.unit_capacitance(point.unit_um)
     length = point.length_um
     win = input_width(point)
@@ -507,14 +514,14 @@ def distortion_figures(point, table, vdd, capacitance, fall_ps) -> dict:
 
 def distortion_job(job) -> dict:
     point, name, vdd, capacitance, fall_ps = job
-    return distortion_figures(point, device_table(name), vdd, capacitance, fall_ps)
+    return distortion_figures(point, device_table(name, point.length_um), vdd, capacitance, fall_ps)
 
 
 def predict_all(point, context, distortion=True) -> dict:
     return {name: predict(point, context, name, distortion) for name in context.parameters.corners}
 
 
-def skew_for(fall_ps, context) -> float:
+def skew_for(fall_ps, context, length_um=0.15) -> float:
     """Skew at tt from design review R5, with its margin, rounded up to a whole ps.
 
     The turn-off levels' largest difference over the slowest gate slope must
@@ -525,7 +532,7 @@ def skew_for(fall_ps, context) -> float:
     for name, entry in context.parameters.corners.items():
         if entry.noise_only:
             continue
-        table = context.table(name)
+        table = context.table(name, length_um)
         vdd = entry.corner.vdd
         levels.append(COMMON + AMPLITUDE + table.threshold(vdd, COMMON + AMPLITUDE) - VCM - table.threshold(vdd, VCM))
         fall_vcm, fall_input, skew = context.parameters.edges(name)
@@ -575,6 +582,13 @@ def path_limit(point, context, name) -> float:
     return context.trunk_ohm + (allowed - tau) / per_ohm
 
 
+def fall_bound(context) -> float:
+    """The slowest fall at tt, in whole ps, that keeps every corner's fall under the limit."""
+    slowest = max(max(context.parameters.edges(name)[:2]) for name, entry in context.parameters.corners.items()
+                  if not entry.noise_only)
+    return float(math.floor(FALL_LIMIT_PS / slowest))
+
+
 def budget(extracted_ohm) -> float:
     """The budget at res_high and 125 C of a path whose extraction reads extracted_ohm (design review A3)."""
     return RES_HIGH_HOT * extracted_ohm
@@ -590,7 +604,8 @@ class Search:
     def __init__(self, context, bounds=None, trials=TRIALS, seed=SEED, report=print, pool=None):
         self.context = context
         self.pool = pool
-        self.bounds = dict(BOUNDS, **(bounds or {}))
+        self.bounds = dict(BOUNDS, fall_ps=(BOUNDS["fall_ps"][0], fall_bound(context)))
+        self.bounds.update(bounds or {})
         for key, (low, high) in self.bounds.items():
             if not low <= high:
                 raise SizeError(f"bounds of {key} run from {low:g} to {high:g}")
@@ -640,62 +655,121 @@ class Search:
         return checks + check(predictions, dear), predictions
 
     def feasible(self, point):
-        checks, predictions = self.evaluate(point)
-        return predictions
+        return self.evaluate(point)[1]
 
-    def polish(self, point, predictions, passes=2, halvings=8):
-        """Each variable moved from the search's best point toward its cheaper bound while every row holds.
+    def polish(self, values, predictions, passes=2, halvings=8):
+        """Each variable moved from the search's best values toward its cheaper end while every row holds.
 
         The objective falls with every width and the unit and rises with the fall
         time's inverse, so the best point lies where a row binds. Each move
-        halves the interval between the last point that held and the bound.
+        halves the interval between the last value that held and the end. A
+        trade then moves one variable toward its cheaper end and another the
+        least way back that restores every row, and keeps the pair when the
+        objective falls. The Vcm share against the unit is such a pair, since
+        the Vcm switches' junctions lower the noise through the gain.
         """
+        values = dict(values)
         for _ in range(passes):
-            for key in ("input_w_um", "cross_w_um", "vcm_w_um", "unit_um", "fall_ps"):
-                low, high = self.bounds[key]
-                target = high if key == "fall_ps" else low
-                held = getattr(point, key)
-                for _ in range(halvings):
-                    trial = round(round((held + target) / 2 / STEPS[key]) * STEPS[key], 6)
-                    if trial == held:
-                        break
-                    changed = dataclasses.replace(point, **{key: trial})
-                    if key == "fall_ps":
-                        changed = dataclasses.replace(changed, skew_ps=skew_for(trial, self.context))
-                    found = self.feasible(changed)
-                    if found is None:
-                        target = trial
-                    else:
-                        point, predictions, held = changed, found, trial
-                self.report(f"polish {key}: {held:g}, objective {self.objective_of(point):.4f}")
-        return point, predictions
+            for key in CHEAPER:
+                values, predictions = self.move(values, predictions, key, halvings)
+            for key, repair in TRADES:
+                values, predictions = self.trade(values, predictions, key, repair, halvings)
+        return self.point_of(values), predictions
 
-    def point(self, trial):
+    def toward(self, key, held, target):
+        return round(round((held + target) / 2 / STEPS[key]) * STEPS[key], 6)
+
+    def end(self, key, cheaper=True):
+        low, high = self.bounds[key]
+        return (high if CHEAPER[key] == "high" else low) if cheaper else (low if CHEAPER[key] == "high" else high)
+
+    def move(self, values, predictions, key, halvings):
+        held, target = values[key], self.end(key)
+        for _ in range(halvings):
+            trial = self.toward(key, held, target)
+            if trial == held:
+                break
+            found = self.feasible(self.point_of(dict(values, **{key: trial})))
+            if found is None:
+                target = trial
+            else:
+                values, predictions, held = dict(values, **{key: trial}), found, trial
+        self.report(f"polish {key}: {held:g}, objective {self.objective_of(self.point_of(values)):.4f}")
+        return values, predictions
+
+    def trade(self, values, predictions, key, repair, halvings):
+        best = self.objective_of(self.point_of(values))
+        target = self.end(key)
+        for _ in range(halvings):
+            trial = self.toward(key, values[key], target)
+            if trial == values[key]:
+                break
+            moved = dict(values, **{key: trial})
+            found = self.feasible(self.point_of(moved))
+            low, high = values[repair], self.end(repair, cheaper=False)
+            if found is None:
+                # least move of the repair variable back toward its dearer end
+                kept = None
+                for _ in range(halvings):
+                    middle = self.toward(repair, low, high)
+                    if middle in (low, high):
+                        break
+                    found = self.feasible(self.point_of(dict(moved, **{repair: middle})))
+                    if found is None:
+                        low = middle
+                    else:
+                        high, kept = middle, found
+                if kept is None:
+                    target = trial
+                    continue
+                moved, found = dict(moved, **{repair: high}), kept
+            objective = self.objective_of(self.point_of(moved))
+            if objective < best:
+                values, predictions, best = moved, found, objective
+            else:
+                target = trial
+        self.report(f"trade {key} against {repair}: {values[key]:g} and {values[repair]:g}, objective {best:.4f}")
+        return values, predictions
+
+    def point_of(self, values):
+        """The design point of the search's variables.
+
+        The top-plate branch is searched as its width in cross-switch terms, the
+        cross switch plus half a Vcm switch, which sets the differential
+        conductance, and as the share of it that the Vcm switches carry. Each
+        switch keeps the minimum width.
+        """
+        branch, share = values["branch_w_um"], values["vcm_share"]
+        vcm = max(design_file.on_grid(2 * branch * share), design_file.NFET_W_MIN_UM)
+        cross = max(design_file.on_grid(branch - vcm / 2), design_file.NFET_W_MIN_UM)
+        length = values["length_um"]
+        return Point(values["input_w_um"], vcm, cross, length, values["unit_um"], values["fall_ps"],
+                     skew_for(values["fall_ps"], self.context, length))
+
+    def values_of(self, trial):
         values = {}
         for key, (low, high) in self.bounds.items():
             values[key] = trial.suggest_float(key, low, high, step=STEPS[key]) if low < high else low
-        length = trial.suggest_categorical("length_um", self.lengths) if len(self.lengths) > 1 else self.lengths[0]
-        skew = skew_for(values["fall_ps"], self.context)
-        return Point(values["input_w_um"], values["vcm_w_um"], values["cross_w_um"], length, values["unit_um"],
-                     values["fall_ps"], skew)
+        values["length_um"] = self.lengths[0]
+        return values
 
     def run(self):
         import optuna
 
         optuna.logging.set_verbosity(optuna.logging.WARNING)
-        best = {"objective": math.inf, "point": None, "predictions": None}
-        closest = {"violation": math.inf, "checks": None}
+        best = {"objective": math.inf, "values": None, "predictions": None}
+        closest = {"violation": math.inf, "checks": None, "point": None}
 
         def objective(trial):
-            point = self.point(trial)
+            values = self.values_of(trial)
+            point = self.point_of(values)
             checks, predictions = self.evaluate(point)
-            violations = [item.violation for item in checks]
             for item in checks:
                 trial.set_constraint(f"{item.row}_{item.bound}", item.violation)
             value = self.objective_of(point)
-            worst_violation = max(violations)
+            worst_violation = max(item.violation for item in checks)
             if predictions is not None and value < best["objective"]:
-                best.update(objective=value, point=point, predictions=predictions)
+                best.update(objective=value, values=values, predictions=predictions)
                 self.report(f"trial {trial.number}: objective {value:.4f}, {describe(point)}")
             elif predictions is None and worst_violation < closest["violation"]:
                 closest.update(violation=worst_violation, checks=checks, point=point)
@@ -706,13 +780,33 @@ class Search:
         sampler = optuna.samplers.TPESampler(seed=self.seed)
         study = optuna.create_study(direction="minimize", sampler=sampler)
         study.optimize(objective, n_trials=self.trials)
-        if best["point"] is None:
+        if best["values"] is None:
             failing = [item for item in closest["checks"] if not item.passed]
             named = ", ".join(f"{item.row} ({item.bound} {item.required:g}) at {item.corner}: {item.value:.4g}"
                               for item in failing)
             raise SizeError(f"no point within the bounds meets every row after {self.trials} trials; "
                             f"the closest, {describe(closest['point'])}, misses {named}")
-        return self.polish(best["point"], best["predictions"])
+        return self.choose_length(best["values"], best["predictions"])
+
+    def choose_length(self, values, predictions):
+        """The polished point at the shortest length, and at each longer one where the same values hold.
+
+        TPE searches at the shortest length, since a longer channel raises both
+        the resistance and the gate charge. Each longer length with device
+        tables is polished from the same values and kept only if it costs less.
+        """
+        chosen = self.polish(values, predictions)
+        for length in self.lengths[1:]:
+            longer = dict(values, length_um=length)
+            found = self.feasible(self.point_of(longer))
+            if found is None:
+                self.report(f"length {length:g} um: the search's best values miss a row")
+                continue
+            point, found = self.polish(longer, found)
+            self.report(f"length {length:g} um: objective {self.objective_of(point):.4f}")
+            if self.objective_of(point) < self.objective_of(chosen[0]):
+                chosen = (point, found)
+        return chosen
 
 
 def describe(point):

@@ -89,7 +89,7 @@ def test_every_bound_is_tested(context):
 
 def test_margins_of_the_rows(context):
     required = {(row.name, bound): row.required(bound) for row, bound in bounds(context)}
-    assert required == {("sfdr", "min"): 56.0, ("im3", "max"): -58.0, ("bandwidth", "min"): 575.0,
+    assert required == {("sfdr", "min"): 58.0, ("im3", "max"): -58.0, ("bandwidth", "min"): 600.0,
                         ("noise", "max"): 102.0, ("pedestal", "min"): -1.7, ("pedestal", "max"): 1.7,
                         ("edge_gap", "min"): 0.0, ("common_mode", "max"): 1.0}
 
@@ -205,6 +205,13 @@ def test_bounds_without_a_feasible_point_fail(context):
 def test_crossed_bounds_fail(context):
     with pytest.raises(size.SizeError, match="bounds of fall_ps run from 150 to 50"):
         size.Search(context, bounds={"fall_ps": (150.0, 50.0)})
+
+
+def test_fall_bound_keeps_the_slowest_corner_under_the_limit(context):
+    # ss_hot's gate_vcm falls 138.3 ps where tt's falls 100.2 ps, and 160 / 1.3803 is 115.9
+    bound = size.fall_bound(context)
+    assert bound == 115.0
+    assert size.Search(context, trials=1).bounds["fall_ps"] == (50.0, 115.0)
 
 
 def test_write_keeps_the_other_sections(tmp_path, start):
