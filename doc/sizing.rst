@@ -673,7 +673,8 @@ just inside its limit with its margin, and the trunk budget just past and just i
 ss_cold and ss_hot. A missing, garbled or foreign corner file, a corner of the made-up name nokit, a
 file made for the kit nokit and bounds with no feasible point each fail with a clear message. The
 unit capacitance, the noise, the area, the skew bound and the fall bound are checked against hand
-calculations, and the edge gap against the clock bench's figures in the corner file. The bandwidth
+calculations, and the edge gap against the clock bench's figures in the corner file. The polish's
+move of one variable is checked on a stand-in row, and it may stop one grid step short of a bound. The bandwidth
 estimate is run against the track bench at ss_hot and the noise estimate against the noise bench's
 .noise integral at tt, each within 15 %. tests/test_corners.py checks the corner file's generator.
 tests/faults/minmax_swap.patch, a deliberate test bug that swaps min and max in the worst case, is

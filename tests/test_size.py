@@ -242,3 +242,15 @@ def test_noise_estimate_against_the_noise_bench(tmp_path, context, start):
     simulated = noise.figures(stdout, noise.read_record(tmp_path / "record.txt"))["vn_track_uvrms"]
     predicted = size.predict(start, context, "tt", distortion=False)["vn_uvrms"]
     assert predicted == pytest.approx(simulated, rel=0.15), (predicted, simulated)
+
+
+def test_polish_moves_a_variable_to_where_its_row_binds(context, monkeypatch):
+    search = size.Search(context, trials=1, report=lambda line: None)
+    monkeypatch.setattr(search, "feasible", lambda point: {} if point.input_w_um >= 20.0 else None)
+    values = {"input_w_um": 40.0, "branch_w_um": 20.0, "vcm_share": 0.2, "unit_um": 1.5, "fall_ps": 100.0,
+              "length_um": 0.15}
+    moved, _ = search.move(values, {}, "input_w_um", halvings=8)
+    assert 20.0 <= moved["input_w_um"] < 20.2
+    # the halving rounds to the grid, so it may stop one step short of the bound
+    fallen, _ = search.move(values, {}, "fall_ps", halvings=8)
+    assert 114.0 <= fallen["fall_ps"] <= 115.0
