@@ -127,10 +127,7 @@ def size(design, folder, report=print):
 
 def write(path, generator):
     """The design file with the clock generator's sizes replaced and every other section kept."""
-    raw = json.loads(Path(path).read_text())
-    raw["clock_generator"] = dataclasses.asdict(generator)
-    lines = [f"  {json.dumps(key)}: {json.dumps(value)}" for key, value in raw.items()]
-    Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
+    design_file.write_sections(path, {"clock_generator": dataclasses.asdict(generator)})
 
 
 def main(argv=None):

@@ -186,6 +186,14 @@ def load(path) -> Design:
     return design
 
 
+def write_sections(path, sections):
+    """The design file with the given sections replaced and every other section kept, one section a line."""
+    raw = read_object(path, DesignError)
+    raw.update(sections)
+    lines = [f"  {json.dumps(key)}: {json.dumps(value)}" for key, value in raw.items()]
+    Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
+
+
 def on_grid(value) -> float:
     """A size in um rounded to the 5 nm grid of the kit."""
     return round(round(value / GRID_UM) * GRID_UM, 3)

@@ -44,7 +44,6 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
@@ -55,7 +54,7 @@ from spicelib import RawRead, SimRunner
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from roavol.design import NFET_L_MIN_UM, NFET_W_MIN_UM
-from roavol.files import read_object
+from roavol.files import read_object, read_toml
 from roavol.units import quantity
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,12 +104,7 @@ class Corner:
 
 def corners(root=ROOT) -> dict:
     limits = Path(root) / LIMITS
-    try:
-        raw = tomllib.loads(limits.read_text())
-    except OSError as error:
-        raise DeviceError(f"{limits}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DeviceError(f"{limits}: not valid TOML ({error})") from None
+    raw = read_toml(limits, DeviceError)
     table = {}
     for entry in raw.get("corner", []):
         try:

@@ -3,6 +3,7 @@
 import json
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -26,6 +27,16 @@ def read_object(path, error, missing=None):
     if not isinstance(raw, dict):
         raise error(f"{path}: the top level is not an object")
     return raw
+
+
+def read_toml(path, error) -> dict:
+    """The table of a TOML file, or error raised with the file's name."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as failure:
+        raise error(f"{path}: cannot be read ({failure.strerror})") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: not valid TOML ({failure})") from None
 
 
 def stated(text, names, error) -> dict:

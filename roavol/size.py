@@ -17,14 +17,13 @@ import math
 import sys
 import tempfile
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from roavol import clock, device, model
 from roavol import design as design_file
-from roavol.files import read_object
+from roavol.files import read_object, read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "data" / "sizing" / "corners.json"
@@ -130,12 +129,7 @@ OWN_FIGURES = {"edge_gap": {"min": "edge_gap_ps"}, "common_mode": {"max": "commo
 
 def rows(limits=LIMITS) -> list:
     """The binding rows of the locked specification that the sizer predicts, then its own."""
-    try:
-        raw = tomllib.loads(Path(limits).read_text())
-    except OSError as error:
-        raise SizeError(f"{limits}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{limits}: not valid TOML ({error})") from None
+    raw = read_toml(limits, SizeError)
     found = []
     for entry in raw.get("spec", []):
         if entry.get("stretch") or entry.get("figure") not in FIGURES:
@@ -222,6 +216,11 @@ class Parameters:
     design: dict
     mismatch: dict
     cells: dict
+
+    @property
+    def oxide_f_per_um2(self):
+        """Gate oxide capacitance per um2 of nfet_01v8 from the kit's oxide thickness."""
+        return EPSILON_OXIDE / self.mismatch["oxide"] * 1e-12
 
     def edges(self, corner):
         """Fall of each gate and skew at a corner relative to those at tt, as the clock bench measured them."""
@@ -430,7 +429,7 @@ def predict(point, context, name, distortion=True) -> dict:
     # Charge sharing with the switches on the top plate. The table's drain
     # capacitance is that of a switch that is on, so the channel's half of the
     # gate capacitance comes off for the hold.
-    oxide = EPSILON_OXIDE / context.parameters.mismatch["oxide"] * 1e-12
+    oxide = context.parameters.oxide_f_per_um2
     top = sum(WidthTable(table, w_um).drain_capacitance(vdd, VCM) - 0.5 * oxide * w_um * length
               for w_um in (point.vcm_w_um, point.cross_w_um))
     gain = capacitance / (capacitance + top)
@@ -613,7 +612,7 @@ class Search:
         self.seed = seed
         self.report = report
         self.lengths = lengths()
-        self.oxide = EPSILON_OXIDE / context.parameters.mismatch["oxide"] * 1e-12
+        self.oxide = context.parameters.oxide_f_per_um2
         self.plan_area = area(PLAN, context.parameters)
         self.plan_current = gate_charge(PLAN, self.oxide) / PLAN.fall_ps
         self.order = ["ss_cold", "ss_hot"]
@@ -857,17 +856,16 @@ ABOUT = ("Sizes of the differential bottom-plate sampler, the one source for net
 
 def write_design(path, point):
     """The design file with the sizer's sections replaced and every other section kept."""
-    raw = json.loads(Path(path).read_text())
     values = {key: round(float(value), 4) for key, value in dataclasses.asdict(point).items()}
     length = values["length_um"]
-    raw["input_switch"] = {"w_um": values["input_w_um"], "l_um": length}
-    raw["vcm_switch"] = {"w_um": values["vcm_w_um"], "l_um": length}
-    raw["cross_switch"] = {"w_um": values["cross_w_um"], "l_um": length}
-    raw["unit_cap"] = {"w_um": values["unit_um"], "l_um": values["unit_um"]}
-    raw["clock"] = {"fall_ps": values["fall_ps"], "skew_ps": values["skew_ps"]}
-    raw["about"] = ABOUT
-    lines = [f"  {json.dumps(key)}: {json.dumps(value)}" for key, value in raw.items()]
-    Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
+    design_file.write_sections(path, {
+        "about": ABOUT,
+        "input_switch": {"w_um": values["input_w_um"], "l_um": length},
+        "vcm_switch": {"w_um": values["vcm_w_um"], "l_um": length},
+        "cross_switch": {"w_um": values["cross_w_um"], "l_um": length},
+        "unit_cap": {"w_um": values["unit_um"], "l_um": values["unit_um"]},
+        "clock": {"fall_ps": values["fall_ps"], "skew_ps": values["skew_ps"]},
+    })
 
 
 def main(argv=None):
@@ -895,7 +893,7 @@ def main(argv=None):
             print(f"search: {args.trials} trials in {time.perf_counter() - begun:.1f} s")
         print(f"point: {describe(point)}")
         print(f"area {area(point, context.parameters):.0f} um2, gate charge "
-              f"{gate_charge(point, EPSILON_OXIDE / context.parameters.mismatch['oxide'] * 1e-12) * 1e15:.1f} fC")
+              f"{gate_charge(point, context.parameters.oxide_f_per_um2) * 1e15:.1f} fC")
         print("\n".join(table_lines(predictions)))
         checks = check(predictions, context.row_list)
         print("\n".join(check_lines(checks)))
@@ -904,8 +902,8 @@ def main(argv=None):
         print("\n".join(f"| {name} | {figures['sfdr_db']:.2f} dB | {figures['bw_mhz']:.0f} MHz |"
                         for name, figures in quarter.items() if "sfdr_db" in figures))
         for name in ("ss_cold", "ss_hot"):
-            print(f"largest trunk budget at {name}: {path_limit(point, context, name):.1f} ohm "
-                  f"(an extraction of {path_limit(point, context, name) / RES_HIGH_HOT:.1f} ohm)")
+            limit = path_limit(point, context, name)
+            print(f"largest trunk budget at {name}: {limit:.1f} ohm (an extraction of {limit / RES_HIGH_HOT:.1f} ohm)")
         if not all(item.passed for item in checks):
             print("the point misses a row with its margin", file=sys.stderr)
             return 1

@@ -119,6 +119,22 @@ def test_differential_even_orders_follow_mismatch():
     assert db(pair.total.hd3) == pytest.approx(db(side.total.hd3), abs=0.05)
 
 
+def test_wanted_probes_give_the_same_figures_and_leave_the_others_absent():
+    vcm = model.Switch(k=0.01, overdrive=0.8, body=BODY, vhigh=VHIGH, fall=100e-12)
+    common = (switch(100e-12), vcm, 2e-12, 0.2e-12, 0.1e-12, model.Tones(0.02, 20e6, 21e6))
+    whole = model.bottom_plate_differential(*common, 0.01).total.db()
+    harmonic = model.bottom_plate_differential(*common, 0.01, wanted=("harmonic",)).total.db()
+    pair = model.bottom_plate_differential(*common, 0.01, wanted=("im3",)).total.db()
+    assert harmonic["hd3_db"] == pytest.approx(whole["hd3_db"], abs=1e-9)
+    assert pair["im3_db"] == pytest.approx(whole["im3_db"], abs=1e-9)
+    assert harmonic["im3_db"] is None and pair["hd3_db"] is None and pair["im2_db"] is None
+
+
+def test_unknown_probe_fails():
+    with pytest.raises(model.ModelError, match="unknown probe im4"):
+        model.differential(lambda scale, omegas: None, model.Tones(0.2, 100e6), 0.01, wanted=("im4",))
+
+
 @pytest.mark.parametrize("make", [
     lambda: model.single(switch(10e-12), -200e-15, model.Tones(0.2, 100e6)),
     lambda: model.single(switch(10e-12), 0.0, model.Tones(0.2, 100e6)),

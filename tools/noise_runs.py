@@ -17,10 +17,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from roavol import device, noise, phase_step  # noqa: E402
+from roavol import corners, device, noise, phase_step  # noqa: E402
 
 BENCH = ROOT / "benches" / "noise.sp"
-CAP_LOW = device.Corner("tt_cap_low_hot", "tt", 1.8, 125.0, res="low", cap="low")
+CAP_LOW = corners.NOISE_CORNER
 SEEDS = (1, 2, 3, 4)
 
 
