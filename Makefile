@@ -1,14 +1,14 @@
 # Roavol build: netlists and layouts from source, then sign-off
-CELLS := unitcap input_switch_msb vcm_switch cross_switch
+CELLS := unitcap input_switch_msb vcm_switch cross_switch cdac
 SCHEMATICS := $(CELLS) sampler
 PYTHON := .venv/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build schematics netlists layouts sampler-views bench-parameters devices sizing-corners study signoff test venv clean
+.PHONY: all build schematics netlists layouts placement extracted sampler-views bench-parameters devices sizing-corners cdac-weights cdac-picture study signoff test venv clean
 
 all: build signoff
 
-build: schematics netlists layouts bench-parameters
+build: schematics netlists placement layouts extracted bench-parameters
 
 venv: .venv/installed
 
@@ -28,6 +28,19 @@ build/netlist/%.spice: cells/%.sch tools/netlist.sh
 	tools/netlist.sh $* cells build/netlist
 
 layouts: $(CELLS:%=build/gds/%.gds)
+
+# Placement table of the CDAC array, compared with the committed one by signoff
+placement: .venv/installed design/sampler.json
+	$(PYTHON) -m roavol.placement design/sampler.json build/layout/cdac_placement.txt
+
+build/gds/cdac.gds: layout/cdac_placement.txt
+
+# The CDAC array's netlist as signoff extracts it, which its weights are read from
+extracted: build/extracted/cdac.spice
+
+build/extracted/cdac.spice: build/gds/cdac.gds cells/cdac.spice signoff/sampler.toml
+	signoff extract signoff/sampler.toml cdac >build/log/extract_cdac.log 2>&1 || { tail -20 build/log/extract_cdac.log; exit 1; }
+	@test -s $@ || { echo "no extracted netlist of cdac"; exit 1; }
 
 build/design/sampler.tcl: design/sampler.json .venv/installed
 	$(PYTHON) -m roavol.design design/sampler.json --tcl $@
@@ -59,6 +72,14 @@ devices: .venv/installed
 # Corner parameters of the sizer under data/sizing, measured on the design file
 sizing-corners: .venv/installed layouts
 	$(PYTHON) -m roavol.corners design/sampler.json --write
+
+# Weights of the CDAC array under data/cdac, read from its extracted netlist
+cdac-weights: .venv/installed build/extracted/cdac.spice
+	$(PYTHON) -m roavol.weights build/extracted/cdac.spice --json data/cdac/weights.json
+
+# Picture of the CDAC array's placement in doc/
+cdac-picture: .venv/installed
+	$(PYTHON) layout/placement_picture.py
 
 # Fall-time study under study/, on the cores this make may run on. The plot is
 # drawn even when the agreement misses its bar, and make then fails.

@@ -360,3 +360,92 @@ was run again. The figures in the failing cases are those of the first sizing.
      - Tables at 0.18 um were added, and the polish tries each longer length. The documents cite
        each other by title.
      - The search on the sized design, whose values missed a row at 0.18 um.
+
+Review of the CDAC array
+------------------------
+
+The first complete layout of the array was given to one reviewer with the plan, the specification,
+the requirements of the arrays and of the whole sampler's layout, and a summary of the cell with its
+measured weights. The reviewer ran one small Python count of the placement and no extraction. Each row
+below was weighed against the cell, and the rows that concern this cell were acted on before it was
+committed. The rest are carried to the sampler's layout.
+
+.. list-table:: Review of the CDAC array
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - D1
+     - high
+     - The extracted array is 1506.9 fF a side against the 1.29 pF the sizer chose, so the sampler's
+       bandwidth may lose its margin, and the charge-sharing gain of 0.964 is the cell's alone.
+     - The document CDAC array splits the weight into the units' model capacitance and the
+       extracted capacitance between the plates. The extracted array goes back into the sizing
+       when the sampler is laid out.
+     - The track, noise and pedestal rows after extraction at every corner, with the sampler's
+       layout.
+   * - D2
+     - high
+     - The time of pex and of one "rc" extraction were not reported, and with "c" the wiring
+       resistance of tracks, buses and grid lies in no netlist.
+     - Both times were measured and are in the document (1.7 to 1.8 s in "c", 3.4 to 4.0 s and
+       2982 resistors in "rc"). The resistance is read with the sampler's extraction.
+     - The runs of the document CDAC array, extraction. A1 and A2 with the sampler's layout.
+   * - D3
+     - medium
+     - Errors in percent hide their size in LSB, and the weights of a "c" netlist carry no
+       mismatch.
+     - The weight reader prints each error in percent and in LSB. The kit's mismatch of the unit
+       goes into the behavioural loop of the converter.
+     - tests/test_weights.py. The row roavol:sar:inl_dnl stays open for the loop.
+   * - D4
+     - medium
+     - The bottom plates join on met1, where the plan says met2 and met3, and the stubs differ in
+       length by track.
+     - The document gives the reason for met1 (four tracks under a row and a via2 for each unit)
+       and the grid's clearance from the via3 pads. The stubs lie under the plates, in their
+       shadow.
+     - drc and lvs of cdac in signoff, and the weight table.
+   * - D5
+     - low
+     - Edge sites go to b7, b6 and b5 only, so an edge effect becomes an error of those bits, and
+       the east column's lower coupling remains.
+     - A bar in every gap removes the edge rows' difference. The east column's is named in the
+       document. Placements that traded edge sites between bits were tried and read worse.
+     - The weight table, where b7, b6 and b5 lie within 0.08 LSB.
+   * - D6
+     - low
+     - b0 and term cannot have their centroids at the centre, so the centroid check needs its
+       own limit for them.
+     - Each sits beside the centre, and the check allows half a pitch and one grid step in each
+       axis.
+     - tests/test_centroid.py, with b0 one site further out failing.
+   * - D7
+     - medium
+     - LVS drops shorted dummies on any net, so an array whose dummy ties were lost still matches.
+     - The centroid check fails when a dummy's plates are on any net but vss.
+     - tests/test_centroid.py, with the dummies unlabelled and on vdd.
+   * - D8
+     - medium
+     - With the arrays mirrored about a vertical axis, the input switches sit at the outer edges,
+       far from the clock generator, and routes over an array couple into its top plate.
+     - For the sampler, mirroring about a horizontal axis keeps both bus edges west and both
+       collectors east, beside the Vcm and cross switches. The sampler's abstract keeps routes off
+       the grid.
+     - The floorplan of the sampler's layout, and the coupling to topp and topn in its extraction.
+   * - D9
+     - low
+     - The guard-ring result was not reported, and a nested ring makes inside ambiguous.
+     - The result is in the document, and the check judges the innermost ring around every
+       device, with a nested case among its layouts.
+     - tests/test_guard_ring.py on its layouts and on the built cell.
+   * - D10
+     - medium
+     - The summary lacked the schematic, the document and its picture, the reader's tests, the
+       centroid result and the CI time, and quoted trial figures without their runs.
+     - All are delivered, and the document quotes no trial figure.
+     - The CI run of this change.

@@ -202,3 +202,28 @@ proc draw_unitcap {cell} {
     pin top metal4 [expr {($x1 + $x2) / 2 - 20}] -20 [expr {($x1 + $x2) / 2 + 20}] 20
     finish $cell
 }
+
+# Closed p+ substrate ring on vss around a box, strapped on met1
+#
+# The licon cuts run along the inner half of the ring and the mcon cuts along
+# the outer half, because Magic does not stack the two contacts.
+proc guard_ring {x1 y1 x2 y2 width} {
+    set sides [list \
+        [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] $y1] \
+        [list [expr {$x1 - $width}] $y2 [expr {$x2 + $width}] [expr {$y2 + $width}]] \
+        [list [expr {$x1 - $width}] $y1 $x1 $y2] \
+        [list $x2 $y1 [expr {$x2 + $width}] $y2]]
+    foreach layer {psubdiff locali metal1} {
+        foreach side $sides {
+            rect $layer {*}$side
+        }
+    }
+
+    # contact strips, by their distance from the inner edge
+    foreach {layer from to} [list psubdiffcont 24 [expr {$width / 2 - 8}] viali [expr {$width / 2 + 16}] [expr {$width - 24}]] {
+        rect $layer [expr {$x1 - $to}] [expr {$y1 - $to}] [expr {$x2 + $to}] [expr {$y1 - $from}]
+        rect $layer [expr {$x1 - $to}] [expr {$y2 + $from}] [expr {$x2 + $to}] [expr {$y2 + $to}]
+        rect $layer [expr {$x1 - $to}] [expr {$y1 - $to}] [expr {$x1 - $from}] [expr {$y2 + $to}]
+        rect $layer [expr {$x2 + $from}] [expr {$y1 - $to}] [expr {$x2 + $to}] [expr {$y2 + $to}]
+    }
+}

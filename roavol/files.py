@@ -9,17 +9,27 @@ from pathlib import Path
 import numpy
 
 
+def read_text(path, error, missing=None):
+    """The text of a file, or error raised with the file's name.
+
+    missing, when given, is the message for a file that does not exist.
+    """
+    try:
+        return Path(path).read_text()
+    except OSError as failure:
+        if missing and isinstance(failure, FileNotFoundError):
+            raise error(f"{path}: {missing}") from None
+        raise error(f"{path}: cannot be read ({failure.strerror})") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: not a text file") from None
+
+
 def read_object(path, error, missing=None):
     """The top-level object of a JSON file, or error raised with the file's name.
 
     missing, when given, is the message for a file that does not exist.
     """
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise error(f"{path}: {missing or 'cannot be read (No such file or directory)'}") from None
-    except OSError as failure:
-        raise error(f"{path}: cannot be read ({failure.strerror})") from None
+    text = read_text(path, error, missing)
     try:
         raw = json.loads(text)
     except json.JSONDecodeError as failure:
@@ -57,14 +67,6 @@ def stated(text, names, error) -> dict:
     if missing:
         raise error(f"the log does not state {', '.join(missing)}")
     return found
-
-
-def read_text(path, error) -> str:
-    """The text of a file, or error raised with the file's name."""
-    try:
-        return Path(path).read_text()
-    except OSError as failure:
-        raise error(f"{path} cannot be read ({failure.strerror})") from None
 
 
 def columns(path, names, error) -> numpy.ndarray:

@@ -14,6 +14,7 @@ PORTS = ["inp", "inn", "vcm", "vrefp", "vrefn", "topp", "topn", "clk", "dp[7:0]"
 INPUT_PORTS = {"inp", "inn", "vcm", "vrefp", "vrefn", "clk", "dp[7:0]", "dn[7:0]"}
 SIDES = {"p": {"input": "inp", "top": "topp", "bits": "dp"}, "n": {"input": "inn", "top": "topn", "bits": "dn"}}
 BITS = [name for name in BIT_UNITS if name != "term"]
+CDAC_PORTS = ["top", *BIT_UNITS, "vss"]
 
 # switch gates, named by the switches they drive
 GATE_VCM = "gate_vcm"
@@ -129,6 +130,16 @@ def _side(build, side):
                          drivers[group], design.bit_driver.l_um, "bit driver")
         build.transistor("nfet_01v8", f"down_{side}_{group}", bottom, f"down_{side}_{group}", "vrefn",
                          drivers[group], design.bit_driver.l_um, "bit driver")
+
+
+def cdac_devices(design) -> list:
+    """The active units of one CDAC array, top plate first, named by bit."""
+    build = Builder(design)
+    unit = design.unit_cap
+    for group, units in BIT_UNITS.items():
+        for index in range(units):
+            build.capacitor(f"unit_{group}_{index}", "top", group, unit.w_um, unit.l_um, "array")
+    return build.devices
 
 
 def devices(design) -> list:

@@ -78,8 +78,7 @@ def _terminal_stub(x, y, dx, dy):
     return x + STUB, y
 
 
-def sampler_schematic(design, design_path):
-    """The sampler as kit devices, each terminal named by a label, with the ports of the plan."""
+def _header(design_path, ports, input_ports):
     lines = [
         f"v {{xschem version={XSCHEM_VERSION} file_version=1.2}}",
         "G {}", "K {}", "V {}", "S {}", "E {}",
@@ -87,21 +86,24 @@ def sampler_schematic(design, design_path):
     ]
 
     # ports in pin order
-    for index, port in enumerate(sampler.PORTS, start=1):
+    for index, port in enumerate(ports, start=1):
         y = -200 + 40 * index
         # Kit devices have no output pins, so an output pin would read as undriven.
-        pin = "ipin.sym" if port in sampler.INPUT_PORTS else "iopin.sym"
+        pin = "ipin.sym" if port in input_ports else "iopin.sym"
         lines.append(f"N -400 {y} -340 {y} {{lab={port}}}")
         lines.append(f"C {{{pin}}} -400 {y} 0 0 {{name=p{index} lab={port} sim_pinnumber={index}}}")
+    return lines
 
-    # devices by role, each terminal on a wire with a label
-    devices = sampler.devices(design)
+
+def _devices(devices, columns):
+    """Devices by role in columns of the grid, each terminal on a wire with a label."""
+    lines = []
     first = {}
     start = 0
-    for role in COLUMNS:
+    for role in columns:
         first[role] = start
         start += -(-sum(device.role == role for device in devices) // ROWS)
-    placed = {role: 0 for role in COLUMNS}
+    placed = {role: 0 for role in columns}
     labels = 0
     for device in devices:
         symbol, terminals = SYMBOLS[device.kind]
@@ -123,6 +125,25 @@ def sampler_schematic(design, design_path):
             lines.append(f"N {x + dx} {y + dy} {x + end_x} {y + end_y} {{lab={net}}}")
             lines.append(f"C {{lab_pin.sym}} {x + end_x} {y + end_y} 0 {1 if dx >= 0 else 0} "
                          f"{{name=l{labels} sig_type=std_logic lab={net}}}")
+    return lines
+
+
+def sampler_schematic(design, design_path):
+    """The sampler as kit devices, each terminal named by a label, with the ports of the plan."""
+    lines = _header(design_path, sampler.PORTS, sampler.INPUT_PORTS)
+    lines += _devices(sampler.devices(design), COLUMNS)
+    return "\n".join(lines) + "\n"
+
+
+def cdac_schematic(design, design_path):
+    """One CDAC array: its units by bit between the top plate and each bit's bottom plate.
+
+    The dummy units of the layout have both plates on vss, and LVS drops them
+    as shorted devices, so the schematic holds only the active units and vss
+    is a port with nothing on it.
+    """
+    lines = _header(design_path, sampler.CDAC_PORTS, set())
+    lines += _devices(sampler.cdac_devices(design), ["array"])
     return "\n".join(lines) + "\n"
 
 
@@ -142,6 +163,7 @@ def main(argv=None):
     for cell in PORTS:
         (outdir / f"{cell}.sch").write_text(schematic(cell, table[cell], design_path))
     (outdir / "sampler.sch").write_text(sampler_schematic(load(design_path), design_path))
+    (outdir / "cdac.sch").write_text(cdac_schematic(load(design_path), design_path))
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["unitcap", "input_switch_msb", "vcm_switch", "cross_switch", "sampler"]
+CELLS = ["unitcap", "input_switch_msb", "vcm_switch", "cross_switch", "cdac", "sampler"]
 
 
 def netlist(cell, schdir, outdir, home, path=None):
@@ -27,7 +27,7 @@ def test_schematics_match_design(tmp_path):
         assert (tmp_path / f"{cell}.sch").read_text() == expected, f"cells/{cell}.sch is stale: regenerate it"
 
 
-@pytest.mark.parametrize("cell", ["input_switch_msb", "sampler"])
+@pytest.mark.parametrize("cell", ["input_switch_msb", "cdac", "sampler"])
 def test_netlist_matches_committed(tmp_path, cell):
     result = netlist(cell, "cells", tmp_path, tmp_path / "home")
     assert result.returncode == 0, f"tools/netlist.sh failed: {result.stderr}"

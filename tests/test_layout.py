@@ -44,3 +44,37 @@ def test_missing_design_fails(tmp_path):
     result = draw(root, "unitcap")
     assert result.returncode == 1
     assert "layout error" in result.stderr
+
+
+def placement_lines(edit):
+    lines = (ROOT / "layout" / "cdac_placement.txt").read_text().splitlines()
+    return [edit(line) if index == 5 else line for index, line in enumerate(lines)]
+
+
+def unit(side):
+    return [f"dict set design unitcap {key} {side}" for key in ("w", "l")]
+
+
+def test_cdac_is_drawn(tmp_path):
+    root = copy_layout(tmp_path, unit(1.435))
+    result = draw(root, "cdac")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (root / "build" / "gds" / "cdac.gds").stat().st_size > 0
+
+
+def test_cdac_with_a_dummy_inside_fails(tmp_path):
+    root = copy_layout(tmp_path, unit(1.435))
+    lines = placement_lines(lambda line: line.replace("b7   ", "dummy", 1))
+    (root / "layout" / "cdac_placement.txt").write_text("\n".join(lines) + "\n")
+    result = draw(root, "cdac")
+    assert result.returncode == 1
+    assert "dummies must fill the ring and only the ring" in result.stderr
+
+
+def test_cdac_with_a_short_row_fails(tmp_path):
+    root = copy_layout(tmp_path, unit(1.435))
+    lines = placement_lines(lambda line: line.rsplit(" ", 1)[0])
+    (root / "layout" / "cdac_placement.txt").write_text("\n".join(lines) + "\n")
+    result = draw(root, "cdac")
+    assert result.returncode == 1
+    assert "the table is not square" in result.stderr

@@ -134,7 +134,7 @@ def test_command_prints_figures_and_fails_without_record(tmp_path):
     (tmp_path / "run.log").write_text(log())
     command = [sys.executable, "-m", "roavol.noise", "--folder", str(tmp_path)]
     missing = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    assert missing.returncode == 2 and "record.txt cannot be read" in missing.stderr
+    assert missing.returncode == 2 and "record.txt: cannot be read" in missing.stderr
     numpy.savetxt(tmp_path / "record.txt", record())
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr

@@ -171,8 +171,8 @@ def test_clock_bench_output(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("missing_log", "run.log cannot be read"),
-    ("missing_edges", "edges.txt cannot be read"),
+    ("missing_log", "run.log: cannot be read"),
+    ("missing_edges", "edges.txt: cannot be read"),
     ("garbled_value", "held_2 is 'x0.1', not a number"),
     ("missing_point", "lacks held_5"),
     ("missing_side", "lacks side_n_0"),

@@ -119,7 +119,7 @@ def test_bench_defaults_are_the_short_form():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("missing_log", "run.log cannot be read"),
+    ("missing_log", "run.log: cannot be read"),
     ("missing_point", "lacks held_5"),
     ("garbled_value", "held_2 is 'x0.1', not a number"),
     ("missing_bin", "does not state second_bin"),

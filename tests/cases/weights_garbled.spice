@@ -1,0 +1,2 @@
+{"cdac": [1, 2,
+  "top b7 
