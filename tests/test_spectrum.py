@@ -70,6 +70,13 @@ def test_record_without_tone_raises(record):
         spectrum.harmonics(record)
 
 
+def test_record_with_only_a_harmonic_raises():
+    # The sine is zero at n = 0, so only the record's peak sets the rounding level of the empty tone bin.
+    record = 0.2 * numpy.sin(2 * numpy.pi * 2 * numpy.arange(16) / 16)
+    with pytest.raises(spectrum.SpectrumError, match="holds no tone"):
+        spectrum.harmonics(record)
+
+
 def test_complete_log_parses():
     assert spectrum.parse_record((CASES / "spectrum_complete.txt").read_text()) == [0.7, 0.5, 0.3, 0.5]
 
@@ -163,4 +170,11 @@ def test_empty_intermodulation_bins_are_clamped_and_flagged():
 @pytest.mark.parametrize("record", [[], [0.5] * 64, [0.5] * 63 + [math.nan], "garbled"])
 def test_intermodulation_of_bad_record_fails(record):
     with pytest.raises(spectrum.SpectrumError):
+        spectrum.intermodulation(record, (1, 9))
+
+
+def test_intermodulation_of_a_harmonic_alone_fails():
+    # The sine is zero at n = 0, so only the record's peak sets the rounding level of the empty tone bins.
+    record = 0.1 * numpy.sin(2 * numpy.pi * 2 * numpy.arange(64) / 64)
+    with pytest.raises(spectrum.SpectrumError, match="do not both hold a tone"):
         spectrum.intermodulation(record, (1, 9))

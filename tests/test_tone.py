@@ -107,6 +107,13 @@ def test_sfdr_counts_the_half_rate_bin_once():
     assert result["sfdr_db"] == pytest.approx(60.0 - 20 * math.log10(math.cos(0.7)), abs=1e-6)
 
 
+def test_record_with_only_a_harmonic_fails():
+    # The sine is zero at n = 0, so only the record's peak sets the rounding level of the empty tone bin.
+    record = 0.4 * numpy.sin(2 * numpy.pi * 2 * TONE_BIN * numpy.arange(POINTS) / POINTS)
+    with pytest.raises(tone.ToneError, match="holds no tone"):
+        tone.sfdr(record, TONE_BIN)
+
+
 @pytest.mark.parametrize("first, second, side", [(0.01, 0.003, "p"), (0.003, 0.01, "n")])
 def test_side_takes_larger_hd2_in_either_order(first, second, side):
     records = {"p": polynomial(1.0, first, 0.0), "n": polynomial(1.0, second, 0.0)}
