@@ -1,6 +1,6 @@
 # Roavol build: netlists and layouts from source, then sign-off
-CELLS := unitcap input_switch_msb vcm_switch cross_switch cdac
-SCHEMATICS := $(CELLS) sampler
+CELLS := unitcap input_switch_msb vcm_switch cross_switch cdac sampler
+SCHEMATICS := $(CELLS)
 PYTHON := .venv/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -34,6 +34,9 @@ placement: .venv/installed design/sampler.json
 	$(PYTHON) -m roavol.placement design/sampler.json build/layout/cdac_placement.txt
 
 build/gds/cdac.gds: layout/cdac_placement.txt
+
+# The sampler places the drawn arrays, and roavol.floorplan writes its wiring.
+build/gds/sampler.gds: build/gds/cdac.gds roavol/floorplan.py roavol/sampler.py roavol/design.py .venv/installed
 
 # The CDAC array's netlist as signoff extracts it, which its weights are read from
 extracted: build/extracted/cdac.spice

@@ -449,3 +449,37 @@ committed. The rest are carried to the sampler's layout.
        centroid result and the CI time, and quoted trial figures without their runs.
      - All are delivered, and the document quotes no trial figure.
      - The CI run of this change.
+
+Runs of the sampler's layout
+----------------------------
+
+The first layout of the whole sampler gave the runs that the review of resistance extraction and
+row B5 asked for. Each is named in the document Layout of the sampler, Figures. The sampler is not
+yet signed off in its layout, so A3's bandwidth after extraction, A5 and A6 wait for the benches to
+run on the extracted netlist.
+
+.. list-table:: Runs for the rows above
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - row
+     - run
+     - result
+   * - A1, A3
+     - A1, the rc extraction read by roavol.paths
+     - the shared paths are split into resistors. The trunk reads 10.58 ohm and the top-plate path
+       19.80 ohm at res_high and 125 C, over the 5 ohm budgets.
+   * - A2
+     - A2, pex and one tone run at ss_cold in "c" and "rc"
+     - 4.3 s and 22.5 s of extraction. The tone run took 43 s in "c" and did not finish in 10
+       minutes of CPU time in "rc".
+   * - A8
+     - A8
+     - the dummies are tied to vss inside each array, where vss carries most of the resistors
+   * - B5
+     - B5, tools/floor_run.py at tt
+     - the floor lies 53.68 dB under the transistor figure
+   * - D8
+     - L1 and the floorplan picture
+     - the arrays are mirrored about a horizontal axis, the collectors face the Vcm and cross
+       switches, and no route crosses an array's grid

@@ -10,7 +10,11 @@ from pathlib import Path
 from roavol.files import read_object
 
 TOLERANCE = 1e-9
-GRID_UM = 0.005
+
+# Magic's generator centres each transistor on its origin, so a width or
+# length that is an odd number of 5 nm steps is drawn 5 nm longer. Sizes
+# therefore step by 10 nm.
+GRID_UM = 0.01
 NFET_W_MIN_UM = 0.42
 NFET_L_MIN_UM = 0.15
 PFET_W_MIN_UM = 0.42
@@ -195,7 +199,7 @@ def write_sections(path, sections):
 
 
 def on_grid(value) -> float:
-    """A size in um rounded to the 5 nm grid of the kit."""
+    """A size in um rounded to the 10 nm grid that the kit's devices are drawn on."""
     return round(round(value / GRID_UM) * GRID_UM, 3)
 
 

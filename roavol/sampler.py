@@ -20,9 +20,15 @@ CDAC_PORTS = ["top", *BIT_UNITS, "vss"]
 GATE_VCM = "gate_vcm"
 GATE_INPUT = "gate_input"
 
-# Pre-drivers are a quarter of their final driver, and every p device twice its n device.
-TAPER = 4
+# Pre-drivers are half their final driver, and every p device twice its n device.
+TAPER = 2
 P_TO_N = 2
+
+# The delay stages and the hold line's driver carry the layout's wiring as
+# well as their gates, so they are drawn at these multiples of the logic's
+# sizes.
+DELAY = 2
+HOLD = 6
 
 
 @dataclass(frozen=True)
@@ -79,8 +85,8 @@ def _clock(build):
 
     # The two delay stages have long channels, whose length sets the skew.
     late = generator.late_wn_um
-    build.inverter("delay_1", "clk", "delay_bar", logic.wn_um, logic.wp_um, generator.delay_l_um, "clock")
-    build.inverter("delay_2", "delay_bar", "delayed", logic.wn_um, logic.wp_um, generator.delay_l_um, "clock")
+    build.inverter("delay_1", "clk", "delay_bar", DELAY * logic.wn_um, DELAY * logic.wp_um, generator.delay_l_um, "clock")
+    build.inverter("delay_2", "delay_bar", "delayed", DELAY * logic.wn_um, DELAY * logic.wp_um, generator.delay_l_um, "clock")
     build.inverter("late_pre", "delayed", "late_bar", max(late / TAPER, NFET_W_MIN_UM),
                    max(P_TO_N * late / TAPER, NFET_W_MIN_UM), logic.l_um, "clock")
     build.inverter("late_driver", "late_bar", GATE_INPUT, late, P_TO_N * late, generator.late_l_um, "clock")
@@ -90,8 +96,9 @@ def _clock(build):
     build.inverter("hold_input_2", "hold_input_bar", "hold_input", logic.wn_um, logic.wp_um, logic.l_um, "logic")
     build.inverter("hold_vcm_1", GATE_VCM, "hold_vcm_bar", logic.wn_um, logic.wp_um, logic.l_um, "logic")
     build.inverter("hold_vcm_2", "hold_vcm_bar", "hold_vcm", logic.wn_um, logic.wp_um, logic.l_um, "logic")
-    build.nor("hold", ["clk", "hold_input", "hold_vcm"], "hold", logic.wn_um, 3 * logic.wp_um, logic.l_um, "logic")
-    build.inverter("hold_bar", "hold", "hold_bar", P_TO_N * logic.wn_um, P_TO_N * logic.wp_um, logic.l_um, "logic")
+    build.nor("hold", ["clk", "hold_input", "hold_vcm"], "hold", P_TO_N * logic.wn_um, P_TO_N * 3 * logic.wp_um,
+              logic.l_um, "logic")
+    build.inverter("hold_bar", "hold", "hold_bar", HOLD * logic.wn_um, HOLD * logic.wp_um, logic.l_um, "logic")
 
 
 def _side(build, side):
