@@ -1,8 +1,9 @@
-import os
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from layout_tools import klayout_python
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "tools" / "centroid.py"
@@ -27,22 +28,13 @@ CENTRE = [(8, 8), (8, 9), (9, 8), (9, 9)]
 PLATES = """
 import sys
 import klayout.db as db
+
 layout = db.Layout()
 layout.dbu = 0.001
 for name in sys.argv[2:]:
     layout.create_cell(name).shapes(layout.layer(70, 20)).insert(db.DBox(0, 0, 1, 1))
 layout.write(sys.argv[1])
 """
-
-
-def klayout_python():
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        pytest.fail("PYTHON_EXE is not set, so KLayout's Python cannot run the centroid check")
-    probe = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
-    if probe.returncode != 0:
-        pytest.fail(f"PYTHON_EXE ({python}) has no klayout module: {probe.stderr.strip()[-300:]}")
-    return python
 
 
 def placement():
@@ -98,14 +90,14 @@ def layout(folder, rows, *options):
     table = folder / "table.txt"
     table.write_text("\n".join(" ".join(row) for row in rows) + "\n")
     gds = folder / "cdac.gds"
-    command = [klayout_python(), str(WRITER), str(table), str(gds), *options]
+    command = [klayout_python("run the centroid check"), str(WRITER), str(table), str(gds), *options]
     result = subprocess.run(command, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     return gds
 
 
 def run(gds, *arguments):
-    command = [klayout_python(), str(CHECK), str(gds), *arguments]
+    command = [klayout_python("run the centroid check"), str(CHECK), str(gds), *arguments]
     return subprocess.run(command, capture_output=True, text=True, timeout=300)
 
 
@@ -310,7 +302,7 @@ def test_bad_arguments_fail(tmp_path):
 
 def plates(folder, *cells):
     gds = folder / "plates.gds"
-    command = [klayout_python(), "-c", PLATES, str(gds), *cells]
+    command = [klayout_python("run the centroid check"), "-c", PLATES, str(gds), *cells]
     written = subprocess.run(command, capture_output=True, text=True, timeout=300)
     assert written.returncode == 0, written.stderr
     return gds

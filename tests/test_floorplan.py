@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -11,9 +10,10 @@ from roavol.design import BIT_UNITS, load
 from roavol.floorplan import (INTERVAL_GAP, RISER_PITCH, TRACK_WIDTH, WIDE_TRACKS, FloorplanError, allocate_risers,
                               assign_tracks)
 
+from layout_tools import draw, klayout_python
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "sampler.json"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 # Keys of two variants, as variants lists them
 NFET = ("nfet_01v8", 1.0, 0.15, 2)
@@ -407,20 +407,6 @@ def test_draw_with_a_missing_table_fails(tmp_path, capsys):
 
 # whole layout with Magic
 
-def klayout_python():
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        pytest.fail("PYTHON_EXE is not set, so KLayout's Python cannot run the guard-ring check")
-    probe = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
-    if probe.returncode != 0:
-        pytest.fail(f"PYTHON_EXE ({python}) has no klayout module: {probe.stderr.strip()[-300:]}")
-    return python
-
-
-def draw(root, cell):
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), f"layout/{cell}.tcl"]
-    return subprocess.run(command, capture_output=True, text=True, cwd=root, stdin=subprocess.DEVNULL, timeout=120)
-
 
 def copy_sampler(tmp_path):
     """The layout scripts, design file and guard-ring check in a copy, with the project's venv and design dict."""
@@ -445,7 +431,7 @@ def test_sampler_is_drawn_inside_its_guard_ring(tmp_path):
     drawing = (root / "build" / "layout" / "sampler_drawing.tcl").read_text()
     assert drawing.startswith("# Generated from ") and "roavol.floorplan. Do not edit." in drawing.splitlines()[0]
 
-    ring = subprocess.run([klayout_python(), "tools/guard_ring.py", "build/gds/sampler.gds"], capture_output=True,
+    ring = subprocess.run([klayout_python("run the guard-ring check"), "tools/guard_ring.py", "build/gds/sampler.gds"], capture_output=True,
                           text=True, cwd=root, timeout=300)
     assert ring.returncode == 0, ring.stdout + ring.stderr
     assert ring.stdout.splitlines()[0] == "cell sampler"

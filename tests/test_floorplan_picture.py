@@ -1,9 +1,10 @@
-import os
 import subprocess
 from pathlib import Path
 
 import pytest
 from PIL import Image
+
+from layout_tools import klayout_python
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "floorplan_picture.py"
@@ -17,25 +18,15 @@ MET1 = (42, 92, 255)
 CAPM = (255, 153, 0)
 
 
-def klayout_python():
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        pytest.fail("PYTHON_EXE is not set, so KLayout's Python cannot draw the floorplan picture")
-    probe = subprocess.run([python, "-c", "import klayout.lay"], capture_output=True, text=True)
-    if probe.returncode != 0:
-        pytest.fail(f"PYTHON_EXE ({python}) has no klayout module: {probe.stderr.strip()[-300:]}")
-    return python
-
-
 def run(*arguments):
-    command = [klayout_python(), str(SCRIPT), *map(str, arguments)]
+    command = [klayout_python("draw the floorplan picture", "klayout.lay"), str(SCRIPT), *map(str, arguments)]
     return subprocess.run(command, capture_output=True, text=True, timeout=300)
 
 
 @pytest.fixture(scope="session")
 def layouts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("floorplan")
-    result = subprocess.run([klayout_python(), str(WRITER), str(folder)], capture_output=True, text=True, timeout=300)
+    result = subprocess.run([klayout_python("draw the floorplan picture", "klayout.lay"), str(WRITER), str(folder)], capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
 

@@ -1,8 +1,9 @@
-import os
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from layout_tools import klayout_python
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "tools" / "guard_ring.py"
@@ -31,25 +32,15 @@ FAILING = [
 ]
 
 
-def klayout_python():
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        pytest.fail("PYTHON_EXE is not set, so KLayout's Python cannot run the guard-ring check")
-    probe = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
-    if probe.returncode != 0:
-        pytest.fail(f"PYTHON_EXE ({python}) has no klayout module: {probe.stderr.strip()[-300:]}")
-    return python
-
-
 def run(gds, *arguments):
-    command = [klayout_python(), str(CHECK), str(gds), *arguments]
+    command = [klayout_python("run the guard-ring check"), str(CHECK), str(gds), *arguments]
     return subprocess.run(command, capture_output=True, text=True, timeout=300)
 
 
 @pytest.fixture(scope="session")
 def layouts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("guard_ring")
-    result = subprocess.run([klayout_python(), str(WRITER), str(folder)], capture_output=True, text=True, timeout=300)
+    result = subprocess.run([klayout_python("run the guard-ring check"), str(WRITER), str(folder)], capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
 

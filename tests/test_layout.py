@@ -1,15 +1,9 @@
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
+from layout_tools import draw
+
 ROOT = Path(__file__).resolve().parent.parent
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-
-
-def draw(root, cell):
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), f"layout/{cell}.tcl"]
-    return subprocess.run(command, capture_output=True, text=True, cwd=root, stdin=subprocess.DEVNULL, timeout=120)
 
 
 def copy_layout(tmp_path, design_lines=None):
