@@ -147,6 +147,15 @@ def _check(design):
     }
     for key, (value, minimum, what) in transistors.items():
         _at_least(path, key, value, minimum, what)
+
+    # Lengths are drawn as written, so each must lie on the drawn grid.
+    lengths = {f"{name}.l_um": getattr(design, name).l_um for name in ("input_switch", "vcm_switch", "cross_switch", "bit_driver")}
+    lengths["logic.l_um"] = design.logic.l_um
+    for name in ("early_l_um", "late_l_um", "delay_l_um"):
+        lengths[f"clock_generator.{name}"] = getattr(design.clock_generator, name)
+    for key, value in lengths.items():
+        if abs(value - on_grid(value)) > TOLERANCE:
+            raise DesignError(f"{path}: {key} is {value:g} um, off the {GRID_UM * 1000:g} nm grid that transistors are drawn on")
     for key in ("trunk_ohm", "top_ohm"):
         value = getattr(design.paths, key)
         if value < 0:

@@ -34,6 +34,7 @@ def run(*args):
         ("driver_under_min", "bit_driver.w_um is 0.419 um, under the 0.42 um minimum width of nfet_01v8"),
         ("logic_under_min", "logic.wp_um is 0.419 um, under the 0.42 um minimum width of pfet_01v8"),
         ("delay_under_min", "clock_generator.delay_l_um is 0.149 um, under the 0.15 um minimum length"),
+        ("length_off_grid", "clock_generator.delay_l_um is 0.185 um, off the 10 nm grid that transistors are drawn on"),
         ("path_negative", "paths.trunk_ohm is -0.001 ohm, negative"),
         ("missing_key", "cross_switch.l_um is missing"),
         ("missing_section", "clock is missing"),
