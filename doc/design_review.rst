@@ -471,7 +471,7 @@ run on the extracted netlist.
        19.80 ohm at res_high and 125 C, over the 5 ohm budgets.
    * - A2
      - A2, pex and one tone run at ss_cold in "c" and "rc"
-     - 4.3 s and 22.5 s of extraction. The tone run took 43 s in "c" and did not finish in 10
+     - 3.4 s and 14.6 s of extraction. The tone run took 43 s in "c" and did not finish in 10
        minutes of CPU time in "rc".
    * - A8
      - A8

@@ -92,10 +92,13 @@ Magic's generator centres each transistor on its origin, so a width or a length 
 
 The first extraction showed that the wiring more than doubles the load of the clock generator's small
 nodes. The pre-drivers are therefore half of their drivers rather than a quarter, the delay stages
-twice the logic's size, the hold NOR twice and the hold line's inverter six times. ``python -m
+twice the logic's size, the inverters that start the hold twice, the hold NOR four times, the hold
+line's inverter six times and the bit logic's series pfets twice. ``python -m
 roavol.clock design/sampler.json --write`` then sized the drivers again to 1.37 and 2.15 um and the
-delay length to 0.20 um (fall 113.8 and 114.0 ps, skew 85.5 ps at tt on the schematic). On the
-schematic the worst figures of ``signoff run signoff/sampler.toml`` moved little: SFDR 54.57 dB at
+delay length to 0.20 um (fall 113.8 and 114.0 ps, skew 85.5 ps at tt on the schematic). With the
+stronger gates of the hold and the bit logic, the same command kept these sizes, at falls of 117.8
+and 116.6 ps and a skew of 84.7 ps, within its 3 % tolerance. On the schematic the worst figures
+of ``signoff run signoff/sampler.toml`` moved little: SFDR 54.58 dB at
 ss_cold (54.70 dB before), IM3 -66.08 dBc (-66.29), bandwidth 554.0 MHz (553.9) and noise
 81.27 uVrms (81.26). The documents of the sampler and of the sizing keep the figures of their own
 runs.
@@ -116,11 +119,11 @@ earlier layout.
    * - L1
      - ``signoff run CONFIG --only drc,lvs``, where CONFIG is signoff/sampler.toml with the sampler's
        layout and the benches left out
-     - drc passes on the kit's KLayout deck and Magic's full rules, lvs passes with 910 devices,
-       ``sampler.area_um2`` = 26516 (190.24 by 139.38 um)
+     - drc passes on the kit's KLayout deck and Magic's full rules, lvs passes,
+       ``sampler.area_um2`` = 26716 (191.68 by 139.38 um)
    * - L2
      - ``$PYTHON_EXE tools/guard_ring.py build/gds/sampler.gds``
-     - pass, a 1.000 um ring around 910 devices with 1916 licon and 1818 mcon cuts
+     - pass, a 1.000 um ring around 913 devices with 1924 licon and 1826 mcon cuts
    * - A1
      - ``signoff extract CONFIG sampler`` with parasitics "rc", then ``.venv/bin/python -m
        roavol.paths build/extracted/sampler.spice design/sampler.json``
@@ -130,21 +133,20 @@ earlier layout.
    * - A2
      - ``signoff extract CONFIG sampler`` in "c" and in "rc" on one core, and ``signoff sim CONFIG
        tone --corner ss_cold`` in each on the first layout of this issue
-     - extraction 4.3 s in "c" and 22.5 s in "rc" with 14713 resistors, while other runs shared
-       the machine. One tone run at ss_cold took 43 s in "c". In "rc" it had not finished after 10
-       minutes of CPU time and was stopped.
+     - extraction 3.4 s in "c" and 14.6 s in "rc" with 14832 resistors. One tone run at ss_cold
+       took 43 s in "c". In "rc" it had not finished after 10 minutes of CPU time and was stopped.
    * - A8
      - the "rc" netlist of A1, resistor ends counted by net
-     - the dummies' plates are tied to vss inside each array, and vss holds 13068 of the 29426
+     - the dummies' plates are tied to vss inside each array, and vss holds 12830 of the 29664
        resistor ends, the top plates 8248
    * - E1
      - ``signoff sim CONFIG clock --corner ss_cold``, "c"
-     - fall 251.8 ps at the Vcm gates and 297.3 ps at the input gates, skew 364.4 ps, edge gap
-       291.5 ps
+     - fall 258.3 ps at the Vcm gates and 300.7 ps at the input gates, skew 362.8 ps, edge gap
+       290.3 ps
    * - E2
      - ``signoff sim CONFIG tone --corner ss_cold``, "c"
-     - sfdr_db 35.79. The hold line rises 1.6 ns after clk falls, so the bit drivers have not taken
-       the bottom plates to vrefn by the end of the bench's 2 ns readout
+     - sfdr_db 36.15. The hold line rises 1.4 ns after clk falls and the bottom plates reach vrefn
+       2.45 ns after it, so the readout is not complete by the end of the bench's 2 ns
    * - B5
      - ``.venv/bin/python tools/floor_run.py``
      - floor 125.19 dB against 71.50 dB for the transistors at tt on the schematic, 53.68 dB apart,
@@ -159,8 +161,8 @@ State of the sign-off
 
 The layout is clean in drc and lvs, but it is not yet the sampler's signed-off view in
 signoff/sampler.toml, whose rows are still judged on the schematic. On the extracted netlist the
-hold line and the late edge are too slow for the conversion's 2 ns set-up (E1, E2), and the shared
-paths are over their budgets (A1). The clock generator and the hold logic must be sized on the
+readout takes 2.45 ns at ss_cold, more than the conversion's 2 ns set-up and the benches' 2 ns
+readout (E1, E2), and the shared paths are over their budgets (A1). The clock generator and the hold logic must be sized on the
 layout's wiring, and the trunk and top-plate path widened, before the extracted figures can stand
 beside the schematic's. The "rc" extraction does not fit the CI budget (A2), so the sampler is planned
 for "c" with the switches' contact resistance kept as a lumped resistor in the benches.

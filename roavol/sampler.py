@@ -24,11 +24,15 @@ GATE_INPUT = "gate_input"
 TAPER = 2
 P_TO_N = 2
 
-# The delay stages and the hold line's driver carry the layout's wiring as
-# well as their gates, so they are drawn at these multiples of the logic's
-# sizes.
+# The delay stages, the gates that start the hold and the hold line's driver
+# carry the layout's wiring as well as their gates, so they are drawn at
+# these multiples of the logic's sizes.
 DELAY = 2
 HOLD = 6
+
+# The bit logic's series pfets turn the bit drivers on, so they are drawn at
+# this multiple.
+DRIVE = 2
 
 
 @dataclass(frozen=True)
@@ -92,11 +96,15 @@ def _clock(build):
     build.inverter("late_driver", "late_bar", GATE_INPUT, late, P_TO_N * late, generator.late_l_um, "clock")
 
     # Hold starts two gate delays after the later of the two edges and ends as soon as clk rises.
-    build.inverter("hold_input_1", GATE_INPUT, "hold_input_bar", logic.wn_um, logic.wp_um, logic.l_um, "logic")
-    build.inverter("hold_input_2", "hold_input_bar", "hold_input", logic.wn_um, logic.wp_um, logic.l_um, "logic")
-    build.inverter("hold_vcm_1", GATE_VCM, "hold_vcm_bar", logic.wn_um, logic.wp_um, logic.l_um, "logic")
-    build.inverter("hold_vcm_2", "hold_vcm_bar", "hold_vcm", logic.wn_um, logic.wp_um, logic.l_um, "logic")
-    build.nor("hold", ["clk", "hold_input", "hold_vcm"], "hold", P_TO_N * logic.wn_um, P_TO_N * 3 * logic.wp_um,
+    build.inverter("hold_input_1", GATE_INPUT, "hold_input_bar", DELAY * logic.wn_um, DELAY * logic.wp_um,
+                   logic.l_um, "logic")
+    build.inverter("hold_input_2", "hold_input_bar", "hold_input", DELAY * logic.wn_um, DELAY * logic.wp_um,
+                   logic.l_um, "logic")
+    build.inverter("hold_vcm_1", GATE_VCM, "hold_vcm_bar", DELAY * logic.wn_um, DELAY * logic.wp_um,
+                   logic.l_um, "logic")
+    build.inverter("hold_vcm_2", "hold_vcm_bar", "hold_vcm", DELAY * logic.wn_um, DELAY * logic.wp_um,
+                   logic.l_um, "logic")
+    build.nor("hold", ["clk", "hold_input", "hold_vcm"], "hold", 2 * P_TO_N * logic.wn_um, 2 * P_TO_N * 3 * logic.wp_um,
               logic.l_um, "logic")
     build.inverter("hold_bar", "hold", "hold_bar", HOLD * logic.wn_um, HOLD * logic.wp_um, logic.l_um, "logic")
 
@@ -130,9 +138,9 @@ def _side(build, side):
         inverse = f"{nets['bits']}_bar_{group[1:]}"
         build.inverter(f"{nets['bits']}_bar_{group[1:]}", bit, inverse, logic.wn_um, logic.wp_um, logic.l_um, "logic")
         build.nor(f"up_{side}_{group}", ["hold_bar", inverse], f"up_{side}_{group}",
-                  logic.wn_um, P_TO_N * logic.wp_um, logic.l_um, "logic")
+                  logic.wn_um, DRIVE * P_TO_N * logic.wp_um, logic.l_um, "logic")
         build.nor(f"down_{side}_{group}", ["hold_bar", bit], f"down_{side}_{group}",
-                  logic.wn_um, P_TO_N * logic.wp_um, logic.l_um, "logic")
+                  logic.wn_um, DRIVE * P_TO_N * logic.wp_um, logic.l_um, "logic")
         build.transistor("nfet_01v8", f"up_{side}_{group}", bottom, f"up_{side}_{group}", "vrefp",
                          drivers[group], design.bit_driver.l_um, "bit driver")
         build.transistor("nfet_01v8", f"down_{side}_{group}", bottom, f"down_{side}_{group}", "vrefn",
