@@ -7,6 +7,10 @@
 set cell sampler
 source [file join [file dirname [info script]] common.tcl]
 set python [file join $root .venv bin python]
+
+# common.tcl works in the build folder, where the environment's editable
+# install would find the project that made it rather than this copy's code.
+set env(PYTHONPATH) $root
 set design_file [file join $root design sampler.json]
 
 proc place_cell {name instance x y flip} {

@@ -6,9 +6,10 @@ collectors to the east. The transistors stand in rows of kit devices, each
 inside its own tap ring, with neighbouring rings merged. West of the arrays
 each side has a row of switches and bit drivers and two rows of bit logic.
 Between the arrays the clock generator's gates stand in one row, each gate's
-nfets beside its pfets so that its wires stay short. The early edge's
-drivers stand at the row's east end beside the Vcm switches and the cross
-switch, so that only the clock input crosses the block.
+nfets beside its pfets so that its wires stay short. The row's east end
+holds the Vcm switches and the cross switch next to the collectors, and the
+early edge's drivers beyond them, so that only the clock input crosses the
+block.
 
 Every terminal leaves its device upward on a met2 stub to a met3 track in the
 channel above its row, one track a net where the nets overlap. A net that
@@ -16,6 +17,14 @@ spans channels joins them through a met4 riser. The bottom-plate tracks run
 east on met4 over the buses to their own bus, and met4 straps join the top
 plates' tracks to the collectors. Coordinates are Magic internal units of
 5 nm.
+
+The charge nets inp, inn, topp and topn carry the array's current. Each of
+their strips has a via1 column under a met2 strap, and their stubs are as
+wide as the neighbouring stubs allow, with a column of via2 across the
+track. The inputs and topn take the lowest track of their channel and reach
+their strips on met3 fingers. Above the topn stubs, the cross switch's topp
+stubs merge into one plate. The top-plate straps cover the collectors' whole
+length and go on over their tracks to the switches.
 """
 
 import argparse
@@ -52,6 +61,19 @@ GATE_OFFSET = 96
 # Nets that carry the array's charge are drawn wide
 WIDE_TRACKS = {"inp": 400, "inn": 400, "topp": 200, "topn": 200, "vrefp": 160, "vrefn": 160}
 STRAP_HALF = 100
+
+# Straps, stubs and fingers of the charge nets
+CHARGE_NETS = ("inp", "inn", "topp", "topn")
+CHARGE_STUB_HALF = 34
+FINGER_HALF = 50
+VIA_MARGIN = 20
+MET2_SPACE = 28
+
+# Met2 wider than 3 um needs twice the spacing, so a plate stays narrower
+PLATE_WIDTH = 590
+
+# Met4 of the top-plate straps east of the collectors
+COLLECTOR_EAST = 400
 
 # Space between the blocks of the floorplan
 WEST_GAP = 600
@@ -232,6 +254,9 @@ class Pin:
     net: str
     x: int
     y: int
+    half: int = STUB_HALF
+    low: int = 0
+    device: str = ""
 
 
 @dataclass
@@ -291,8 +316,14 @@ def _device_pins(device, variant, drawing, cx, cy, tap):
     terminals = [device.pins["s"], device.pins["d"]]
     for index, (x, low, top) in enumerate(variant.strips):
         y = top - VIA1_PAD[1]
-        drawing.via1(cx + x, cy + y)
-        pins.append(Pin(terminals[index % 2], cx + x, cy + y))
+        net = terminals[index % 2]
+        if net in CHARGE_NETS:
+            half = _charge_half(variant.strips, index, [terminal in CHARGE_NETS for terminal in terminals])
+            _strap(drawing, cx + x, cy + low, cy + top, half)
+            pins.append(Pin(net, cx + x, cy + y, half, cy + low, device.name))
+        else:
+            drawing.via1(cx + x, cy + y)
+            pins.append(Pin(net, cx + x, cy + y, device=device.name))
 
     # gate contacts joined on met1 to a spine east of the last strip
     spine = variant.strips[-1][0] + GATE_OFFSET
@@ -319,6 +350,30 @@ def _device_pins(device, variant, drawing, cx, cy, tap):
         drawing.via1(cx + x, cy)
         pins.append(Pin(device.pins["b"], cx + x, cy))
     return pins
+
+
+def _charge_half(strips, index, charge):
+    """Half the width of a charge net's strap and stub, as the neighbouring strips' stubs leave room for.
+
+    A neighbour of a charge net gets half the space between them, and any
+    other neighbour keeps its via2 pad.
+    """
+    half = CHARGE_STUB_HALF
+    for other in (index - 1, index + 1):
+        if 0 <= other < len(strips):
+            pitch = abs(strips[other][0] - strips[index][0])
+            room = (pitch - MET2_SPACE) // 2 if charge[other % 2] else pitch - MET2_SPACE - VIA2_HALF
+            half = min(half, room)
+    if half < VIA2_HALF:
+        raise FloorplanError(f"strips {strips[index][0]} units apart leave no room for a via2 column")
+    return half
+
+
+def _strap(drawing, x, low, top, half):
+    """A via1 column along a strip's met1 under a met2 strap as wide as its stub."""
+    drawing.rect("metal1", x - VIA1_PAD[0], low, x + VIA1_PAD[0], top)
+    drawing.rect("via1", x - VIA1_HALF, low + VIA1_PAD[1] - VIA1_HALF, x + VIA1_HALF, top - VIA1_PAD[1] + VIA1_HALF)
+    drawing.rect("metal2", x - half, low, x + half, top)
 
 
 def assign_tracks(intervals, wide, first=(), last=()):
@@ -407,7 +462,7 @@ class Floorplan:
                 (east if gate in EAST_GATES else rows["clock"]).append(group)
         switches = [d for d in self.devices if d.role in ("vcm switch", "cross switch")]
         switches.sort(key=lambda d: ["vcm_p", "cross", "vcm_n"].index(d.name))
-        east.append(switches)
+        east.insert(0, switches)
         placed = sum(len(group) for groups in list(rows.values()) + [east] for group in groups)
         if placed != len([d for d in self.devices if d.kind != "cap_mim_m3_1"]):
             raise FloorplanError("a transistor of the sampler has no row")
@@ -440,7 +495,7 @@ class Floorplan:
                 touches.setdefault(pin.net, {}).setdefault(index, []).append(pin.x)
         clock = ROWS.index("clock")
         for net in ("topp", "topn"):
-            touches[net].setdefault(clock, []).append(collector_x)
+            touches[net].setdefault(clock, []).append(collector_x - STRAP_HALF + TRACK_END)
         bottom_end = west - 100
         for side in sampler.SIDES:
             channel = ROWS.index(f"{side}_switch")
@@ -468,7 +523,7 @@ class Floorplan:
                 if index in channels:
                     xs = channels[index]
                     intervals[net] = (min(xs) - TRACK_END, max(xs) + TRACK_END)
-            first, last = (("topn",), ("topp",)) if row.name == "clock" else ((), ())
+            first, last = (("topn",), ("topp",)) if row.name == "clock" else (("inp", "inn"), ())
             tracks = assign_tracks(intervals, WIDE_TRACKS, first, last)
             y = CHANNEL_MARGIN
             for track in tracks:
@@ -510,11 +565,34 @@ class Floorplan:
         for row in rows:
             drawing.extend(row.drawing.shifted(row.y))
 
+        # Above the other nets' stubs between them, a charge net's stubs of
+        # one device merge into a plate with via2 across its track. The
+        # fingers of that device leave their met2 stubs out to make room.
+        plates = {}
+        for row in rows:
+            groups = {}
+            for pin in row.pins:
+                if pin.net in CHARGE_NETS and not _has_finger(row, pin):
+                    groups.setdefault((pin.device, pin.net), []).append(pin)
+            for (device, _), pins in groups.items():
+                plate = _plate(row, pins) if len(pins) > 1 else None
+                if plate:
+                    plates[device] = plate
+        for left, bottom, right, top, low, high in plates.values():
+            drawing.rect("metal2", left, bottom, right, top)
+            drawing.rect("via2", left, low, right, high)
+
         # stubs up to the tracks
         for row in rows:
             for pin in row.pins:
                 centre, width, _ = row.tracks[pin.net]
                 track_y = row.channel + centre
+                if _has_finger(row, pin):
+                    _finger(drawing, pin, row.y, track_y - width // 2)
+                if pin.net in CHARGE_NETS:
+                    if pin.device not in plates or not _has_finger(row, pin):
+                        _charge_stub(drawing, pin, row.y + pin.y, track_y, width)
+                    continue
                 drawing.rect("metal2", pin.x - STUB_HALF, row.y + pin.y, pin.x + STUB_HALF, track_y)
                 drawing.via2(pin.x, track_y)
 
@@ -551,16 +629,22 @@ class Floorplan:
                 drawing.rect("metal4", start - RISER_HALF, track_y - RISER_HALF, bus_x + RISER_HALF, track_y + RISER_HALF)
                 drawing.via3(bus_x, track_y)
 
-        # top plates: met4 straps from the tracks to the collectors
+        # Top plates: met4 straps from the tracks over the collectors'
+        # whole length, widened east of them, and on over each track to
+        # the switches with via3 all along it.
         clock = rows[ROWS.index("clock")]
         cl = self.cdac["collector"]
         for side, (x, y, flip) in arrays.items():
             net = sampler.SIDES[side]["top"]
-            track_y = clock.channel + clock.tracks[net][0]
-            end = y - cl[3] + 100 if flip else y + cl[1] + 100
-            low, high = min(track_y - RISER_HALF, end), max(track_y + RISER_HALF, end)
-            drawing.rect("metal4", collector_x - STRAP_HALF, low, collector_x + STRAP_HALF, high)
-            drawing.via3(collector_x, track_y)
+            centre, width, (left, right) = clock.tracks[net]
+            track_y = clock.channel + centre
+            end = y - cl[3] if flip else y + cl[3]
+            low, high = min(track_y - width // 2, end), max(track_y + width // 2, end)
+            east = collector_x + STRAP_HALF + COLLECTOR_EAST
+            drawing.rect("metal4", collector_x - STRAP_HALF, low, east, high)
+            drawing.rect("metal4", collector_x - STRAP_HALF, track_y - width // 2, right, track_y + width // 2)
+            drawing.rect("via3", max(left, collector_x - STRAP_HALF) + VIA_MARGIN, track_y - width // 2 + VIA_MARGIN,
+                         right - VIA_MARGIN, track_y + width // 2 - VIA_MARGIN)
             label_y = y + (cl[1] + cl[3]) // 2 * (-1 if flip else 1)
             drawing.labels.append((net, "metal4", x + cl[0], label_y - 40, x + cl[2], label_y + 40, True))
 
@@ -607,6 +691,59 @@ class Floorplan:
         drawing.rect("metal2", x + 120 - VIA2_PAD[0], ring_y - VIA2_PAD[1], x + 240 + VIA1_PAD[0], ring_y + VIA2_PAD[1])
         drawing.via1(x + 240, ring_y)
         return drawing
+
+
+def _charge_stub(drawing, pin, y, track_y, width):
+    """A wide met2 stub from a strap up to a track, with a column of via2 across the track."""
+    high = track_y + width // 2 - VIA_MARGIN
+    low = track_y - width // 2 + VIA_MARGIN
+    drawing.rect("metal2", pin.x - pin.half, y, pin.x + pin.half, high + VIA2_PAD[1] - VIA2_HALF)
+    drawing.rect("via2", pin.x - VIA2_HALF, low, pin.x + VIA2_HALF, high)
+
+
+def _has_finger(row, pin):
+    """A charge net on its channel's lowest track reaches its strips on met3 in place of a met2 stub."""
+    return pin.net in CHARGE_NETS and row.tracks[pin.net][0] == min(track[0] for track in row.tracks.values())
+
+
+def _stub_top(row, pin):
+    """The top of a pin's met2 stub."""
+    centre, width, _ = row.tracks[pin.net]
+    if _has_finger(row, pin):
+        return row.y + pin.y + VIA1_PAD[1]
+    if pin.net in CHARGE_NETS:
+        return row.channel + centre + width // 2 - VIA_MARGIN + VIA2_PAD[1] - VIA2_HALF
+    return row.channel + centre + VIA2_PAD[1]
+
+
+def _plate(row, pins):
+    """A met2 plate across a device's strips, from above the other nets' stubs up to the track of pins' net.
+
+    The plate is returned as its rectangle and the span of its via2 on the
+    track, or None where the other nets' stubs reach the track.
+    """
+    half = min(pin.half for pin in pins)
+    strips = [pin.x for pin in row.pins if pin.device == pins[0].device]
+    middle = (min(pin.x for pin in pins) + max(pin.x for pin in pins)) // 2
+    left = max(min(strips) - half, middle - PLATE_WIDTH // 2)
+    right = min(max(strips) + half, middle + PLATE_WIDTH // 2)
+    below = [_stub_top(row, pin) for pin in row.pins if pin.net != pins[0].net
+             and left - MET2_SPACE - VIA2_HALF < pin.x < right + MET2_SPACE + VIA2_HALF]
+    centre, width, _ = row.tracks[pins[0].net]
+    low = row.channel + centre - width // 2 + VIA_MARGIN
+    high = row.channel + centre + width // 2 - VIA_MARGIN
+    bottom = max(below, default=row.channel) + MET2_SPACE
+    if bottom >= low:
+        return None
+    return left, bottom, right, high + VIA2_PAD[1] - VIA2_HALF, low, high
+
+
+def _finger(drawing, pin, row_y, track_low):
+    """A met3 finger from a track down over a strip, joined to its strap by a column of via2."""
+    low = row_y + pin.low + VIA2_PAD[1]
+    high = row_y + pin.y + VIA1_PAD[1] - VIA2_PAD[1]
+    drawing.rect("via2", pin.x - VIA2_HALF, low - VIA2_HALF, pin.x + VIA2_HALF, high + VIA2_HALF)
+    drawing.rect("metal3", pin.x - FINGER_HALF, row_y + pin.low, pin.x + FINGER_HALF, track_low + VIA_MARGIN)
 
 
 def read_cdac(path):

@@ -7,8 +7,8 @@ import pytest
 
 from roavol import floorplan, sampler
 from roavol.design import BIT_UNITS, load
-from roavol.floorplan import (INTERVAL_GAP, RISER_PITCH, TRACK_WIDTH, WIDE_TRACKS, FloorplanError, allocate_risers,
-                              assign_tracks)
+from roavol.floorplan import (CHARGE_STUB_HALF, INTERVAL_GAP, MET2_SPACE, PLATE_WIDTH, RISER_PITCH, TRACK_WIDTH, VIA2_HALF,
+                              WIDE_TRACKS, FloorplanError, Pin, Row, allocate_risers, assign_tracks)
 
 from layout_tools import draw, klayout_python
 
@@ -213,6 +213,84 @@ def test_riser_slots_run_out(count, fits):
 def test_limit_under_one_pitch_has_no_room():
     with pytest.raises(FloorplanError, match="no room for the riser of a"):
         allocate_risers({"a": (0, 1)}, {"a": 0}, RISER_PITCH - 1)
+
+
+# charge nets
+
+def strips(*xs):
+    return [(x, -400, 400) for x in xs]
+
+
+@pytest.mark.parametrize("charge, pitch, half", [(False, 96, CHARGE_STUB_HALF), (False, 88, 88 - MET2_SPACE - VIA2_HALF),
+                                                 (True, 96, (96 - MET2_SPACE) // 2), (True, 90, (90 - MET2_SPACE) // 2)])
+def test_charge_stub_leaves_room_for_its_neighbours(charge, pitch, half):
+    assert floorplan._charge_half(strips(0, pitch, 2 * pitch), 1, [charge, True]) == half
+
+
+# The nearer neighbour sets the width, on the west in one order and on the east in the other
+@pytest.mark.parametrize("xs", [(0, 88, 184), (0, 96, 184)])
+def test_nearer_neighbour_sets_the_charge_stub(xs):
+    assert floorplan._charge_half(strips(*xs), 1, [False, True]) == 88 - MET2_SPACE - VIA2_HALF
+
+
+def test_edge_strip_has_one_neighbour():
+    assert floorplan._charge_half(strips(0, 88), 0, [True, False]) == 88 - MET2_SPACE - VIA2_HALF
+
+
+# A stub as wide as a via2 fits, and one unit less does not
+@pytest.mark.parametrize("pitch, fits", [(2 * VIA2_HALF + MET2_SPACE, True), (2 * VIA2_HALF + MET2_SPACE - 1, False)])
+def test_charge_stub_needs_room_for_a_via2_column(pitch, fits):
+    if fits:
+        assert floorplan._charge_half(strips(0, pitch), 0, [True, False]) == VIA2_HALF
+    else:
+        with pytest.raises(FloorplanError, match="no room for a via2 column"):
+            floorplan._charge_half(strips(0, pitch), 0, [True, False])
+
+
+def cross_row(extra=()):
+    """A row with a cross switch's strips, topn on the lowest track and topp on the highest."""
+    row = Row("clock", [], channel=1000, tracks={"topn": (220, 200, (0, 900)), "vss": (600, 80, (0, 900)),
+                                                  "clk": (900, 80, (0, 900)), "topp": (1300, 200, (0, 900))})
+    nets = ["topn", "topp", "topn", "topp", "topn"]
+    row.pins = [Pin(net, 96 * index, 500, 34, 0, "cross") for index, net in enumerate(nets)]
+    row.pins += [Pin(net, x, 500, device="other") for net, x in extra]
+    return row
+
+
+def test_topp_stubs_merge_above_the_topn_fingers():
+    row = cross_row()
+    assert floorplan._has_finger(row, row.pins[0]) and not floorplan._has_finger(row, row.pins[1])
+    left, bottom, right, top, low, high = floorplan._plate(row, row.pins[1:4:2])
+    assert (left, right) == (-34, 4 * 96 + 34)
+    assert bottom == 500 + 32 + MET2_SPACE
+    assert (low, high) == (1000 + 1300 - 80, 1000 + 1300 + 80)
+    assert top > high
+
+
+def test_plate_stays_narrower_than_wide_metal():
+    row = cross_row()
+    row.pins += [Pin("topn", 96 * index, 500, 34, 0, "cross") for index in range(5, 12)]
+    left, _, right, *_ = floorplan._plate(row, row.pins[1:4:2])
+    assert right - left <= PLATE_WIDTH
+
+
+# The higher of two stubs beneath the plate sets its bottom, whichever pin comes first
+@pytest.mark.parametrize("ahead", [False, True])
+def test_plate_starts_above_the_highest_stub_beneath_it(ahead):
+    row = cross_row([("vss", -34 - MET2_SPACE - VIA2_HALF + 1)])
+    if ahead:
+        row.pins.insert(0, row.pins.pop())
+    _, bottom, *_ = floorplan._plate(row, [pin for pin in row.pins if pin.net == "topp"])
+    assert bottom == 1000 + 600 + 37 + MET2_SPACE
+
+
+# A stub up to a track above the plate's track leaves no plate, and one just clear of it does not count
+@pytest.mark.parametrize("x, plate", [(4 * 96 + 34 + MET2_SPACE + VIA2_HALF - 1, False),
+                                      (4 * 96 + 34 + MET2_SPACE + VIA2_HALF, True)])
+def test_stub_through_the_plate_leaves_no_plate(x, plate):
+    row = cross_row([("clk", x)])
+    row.tracks["clk"] = (1600, 80, (0, 900))
+    assert (floorplan._plate(row, row.pins[1:4:2]) is not None) == plate
 
 
 # Magic files
