@@ -3,9 +3,9 @@
 The strength W/L of each edge's final driver sets its fall time and the
 channel length of the two delay stages sets the skew. A driver is made weaker
 by narrowing it to the minimum width and then by lengthening it. Each is found
-by the secant method on the clock bench, run on the whole sampler's netlist,
-so that every gate sees its real load. `--write` puts the sizes into the
-design file.
+by the secant method on the clock bench, run on the whole sampler's netlist
+with the wiring capacitance of its layout on each inner net, so that every
+gate sees its real load. `--write` puts the sizes into the design file.
 """
 
 import argparse
@@ -17,10 +17,11 @@ import tempfile
 from pathlib import Path
 
 from roavol import design as design_file
-from roavol import phase_step, schematic, tone
+from roavol import phase_step, schematic, tone, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "clock.sp"
+WIRING = ROOT / "design" / "wiring.json"
 CORNER = "tt"
 TOLERANCE = 0.03
 ITERATIONS = 16
@@ -30,8 +31,8 @@ class ClockError(RuntimeError):
     pass
 
 
-def netlist(design, folder) -> str:
-    """The sampler's netlist for a design, drawn and netlisted as the build does."""
+def netlist(design, folder, table=None) -> str:
+    """The sampler's netlist for a design, drawn and netlisted as the build does, with its wiring capacitance."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sampler.sch").write_text(schematic.sampler_schematic(design, "design/sampler.json"))
@@ -39,7 +40,10 @@ def netlist(design, folder) -> str:
                             capture_output=True, text=True, cwd=ROOT)
     if result.returncode != 0:
         raise ClockError(f"tools/netlist.sh failed: {result.stderr.strip()}")
-    return (folder / "sampler.spice").read_text()
+    try:
+        return wiring.annotate((folder / "sampler.spice").read_text(), wiring.load(WIRING) if table is None else table)
+    except wiring.WiringError as error:
+        raise ClockError(str(error)) from None
 
 
 def parameters(design) -> dict:
