@@ -38,12 +38,18 @@ build/gds/cdac.gds: layout/cdac_placement.txt
 # The sampler places the drawn arrays, and roavol.floorplan writes its wiring.
 build/gds/sampler.gds: build/gds/cdac.gds roavol/floorplan.py roavol/sampler.py roavol/design.py .venv/installed
 
-# The CDAC array's netlist as signoff extracts it, which its weights are read from
-extracted: build/extracted/cdac.spice
+# The CDAC array's netlist as signoff extracts it, which its weights are read
+# from, and the sampler's, which the wiring table is compared with
+extracted: build/extracted/cdac.spice build/extracted/sampler.spice
 
 build/extracted/cdac.spice: build/gds/cdac.gds cells/cdac.spice signoff/sampler.toml
 	signoff extract signoff/sampler.toml cdac >build/log/extract_cdac.log 2>&1 || { tail -20 build/log/extract_cdac.log; exit 1; }
 	@test -s $@ || { echo "no extracted netlist of cdac"; exit 1; }
+
+build/extracted/sampler.spice: build/gds/sampler.gds cells/sampler.spice signoff/sampler.toml
+	signoff extract signoff/sampler.toml sampler --out build/signoff/extract_sampler >build/log/extract_sampler.log 2>&1 \
+		|| { tail -20 build/log/extract_sampler.log; exit 1; }
+	@test -s $@ || { echo "no extracted netlist of sampler"; exit 1; }
 
 build/design/sampler.tcl: design/sampler.json .venv/installed
 	$(PYTHON) -m roavol.design design/sampler.json --tcl $@

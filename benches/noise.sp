@@ -41,7 +41,7 @@ vinn source_n 0 dc {common - sign * gain_offset}
 vnoise_p source_p noisy_p dc 0 trrandom(2 {noise_step} 0 {noise_rms} 0)
 vnoise_n source_n noisy_n dc 0 trrandom(2 {noise_step} 0 {noise_rms} 0)
 
-* Resistance that the schematic lacks, as in the tone bench
+* Resistance that the "c" extraction lacks, as in the tone bench
 rtrunk_p noisy_p trunk_p {trunk_ohm}
 rtrunk_n noisy_n trunk_n {trunk_ohm}
 rtop_p trunk_p path_p {top_ohm}

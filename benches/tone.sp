@@ -37,9 +37,9 @@ vclk clk 0 pwl(0 {vdd} {track} {vdd} {track + clock_edge} 0)
 vinp source_p 0 sin({common} {amp} {fin} 0 0 {360 * tone_bin * point / npoints - 360 * fin * track})
 vinn source_n 0 sin({common} {-amp} {fin} 0 0 {360 * tone_bin * point / npoints - 360 * fin * track})
 
-* Resistance that the schematic lacks, in series with each input until the
-* layout exists: the budgets of the shared input trunk and of the top-plate
-* path (design review S2), and the contact resistance of the switches.
+* Resistance that the sampler's "c" extraction lacks, in series with each
+* input: the budgets of the shared input trunk and of the top-plate path
+* (design review S2), and the contact resistance of the switches.
 rtrunk_p source_p trunk_p {trunk_ohm}
 rtrunk_n source_n trunk_n {trunk_ohm}
 rtop_p trunk_p path_p {top_ohm}

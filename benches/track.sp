@@ -18,9 +18,9 @@ vrefn vrefn 0 {vref_low}
 vinp source_p 0 dc {common + offset} ac 0.5
 vinn source_n 0 dc {common - offset} ac 0.5 180
 
-* Resistance that the schematic lacks, in series with each input until the
-* layout exists: the budgets of the shared input trunk and of the top-plate
-* path (design review S2), and the contact resistance of the switches.
+* Resistance that the sampler's "c" extraction lacks, in series with each
+* input: the budgets of the shared input trunk and of the top-plate path
+* (design review S2), and the contact resistance of the switches.
 rtrunk_p source_p trunk_p {trunk_ohm}
 rtrunk_n source_n trunk_n {trunk_ohm}
 rtop_p trunk_p path_p {top_ohm}

@@ -44,9 +44,9 @@ vfirst_n source_n second_n sin({common} {-amplitude} {first_frequency} 0 0
 vsecond_n second_n 0 sin(0 {-amplitude} {second_frequency} 0 0
 + {360 * second_bin * point / npoints - 360 * second_frequency * track})
 
-* Resistance that the schematic lacks, in series with each input until the
-* layout exists: the budgets of the shared input trunk and of the top-plate
-* path (design review S2), and the contact resistance of the switches.
+* Resistance that the sampler's "c" extraction lacks, in series with each
+* input: the budgets of the shared input trunk and of the top-plate path
+* (design review S2), and the contact resistance of the switches.
 rtrunk_p source_p trunk_p {trunk_ohm}
 rtrunk_n source_n trunk_n {trunk_ohm}
 rtop_p trunk_p path_p {top_ohm}

@@ -84,12 +84,13 @@ Clock generator
 ---------------
 
 The early edge is clk through two inverters to gate_vcm. The late edge is clk through two delay
-inverters with long channels, a pre-driver and a final driver to gate_input. Each pre-driver is a
-quarter of its final driver, and every p device is twice its n device. The strength W/L of each
-final driver sets the fall time at its gate net, and the channel length of the delay inverters sets
-the skew. ``python -m roavol.clock design/sampler.json --write`` finds these three sizes by the
-secant method on the clock bench at tt, run on the whole sampler's netlist so that every gate sees
-its real load, and writes them into the design file. A driver weaker than the minimum width allows
+inverters, a pre-driver and a final driver to gate_input. Each pre-driver is half of its final
+driver, and every p device is twice its n device. The strength W/L of each final driver sets the
+fall time at its gate net, and the channel length of the first delay inverter sets the skew.
+``python -m roavol.clock design/sampler.json --write`` finds these three sizes by the secant method
+on the clock bench at tt, run on the whole sampler's netlist with the layout's wiring capacitance
+on each inner net (the document Layout of the sampler, sizing on the layout), and writes them into
+the design file. A driver weaker than the minimum width allows
 is lengthened. The fall time is taken from 90 % to 10 % of the supply and the skew between the
 half-supply crossings of the two gates.
 
@@ -123,11 +124,11 @@ Benches
 -------
 
 The benches feed the sampler from bench sources at vcm 0.4 V, vrefp 0.6 V and vrefn 0.2 V, with the
-input at a 0.4 V common mode. The schematic has no contact or wiring resistance, and signoff's
-schematic item simulates the switches' schematics rather than their "rc" extractions. Each bench
-therefore puts three named resistors in series with each input until the layout exists. These are
-the contact resistance of the switches, lumped, and the budgets of the shared input trunk and of the
-top-plate path (design review S2). The values come from the design file through
+input at a 0.4 V common mode. The schematic has no contact or wiring resistance, and the sampler
+is signed off on its "c" extraction, which has none either (the document Layout of the sampler,
+extraction modes). Each bench therefore puts three named resistors in series with each input. These
+are the contact resistance of the switches, lumped, and the budgets of the shared input trunk and of
+the top-plate path (design review S2). The values come from the design file through
 build/design/sampler.spice, which the benches include.
 
 .. list-table:: Series resistance of each input

@@ -24,15 +24,25 @@ GATE_INPUT = "gate_input"
 TAPER = 2
 P_TO_N = 2
 
-# The delay stages, the gates that start the hold and the hold line's driver
-# carry the layout's wiring as well as their gates, so they are drawn at
-# these multiples of the logic's sizes.
-DELAY = 2
-HOLD = 6
+# The delay stages, the gates that start the hold, the hold NOR and the hold
+# line's driver carry the layout's wiring as well as their gates, so they are
+# drawn at these multiples of the logic's sizes.
+DELAY = 8
+START = 6
+HOLD_NOR = 16
+HOLD = 32
 
 # The bit logic's series pfets turn the bit drivers on, so they are drawn at
 # this multiple.
-DRIVE = 2
+DRIVE = 4
+
+# Each bottom plate carries 35 to 120 fF of the array's wiring besides its
+# units, so no bit driver is drawn narrower than this.
+DRIVER_MIN_UM = 4.0
+
+# A driver to vrefp has its source at 0.6 V, where the body effect leaves it a
+# third of the overdrive of a driver to vrefn, so it is drawn this much wider.
+UP = 3
 
 
 @dataclass(frozen=True)
@@ -87,25 +97,26 @@ def _clock(build):
                    max(P_TO_N * early / TAPER, NFET_W_MIN_UM), logic.l_um, "clock")
     build.inverter("early_driver", "early_bar", GATE_VCM, early, P_TO_N * early, generator.early_l_um, "clock")
 
-    # The two delay stages have long channels, whose length sets the skew.
+    # The first delay stage's length sets the skew. The second stays at the
+    # logic's length, which halves the skew's step on the 10 nm grid.
     late = generator.late_wn_um
     build.inverter("delay_1", "clk", "delay_bar", DELAY * logic.wn_um, DELAY * logic.wp_um, generator.delay_l_um, "clock")
-    build.inverter("delay_2", "delay_bar", "delayed", DELAY * logic.wn_um, DELAY * logic.wp_um, generator.delay_l_um, "clock")
+    build.inverter("delay_2", "delay_bar", "delayed", DELAY * logic.wn_um, DELAY * logic.wp_um, logic.l_um, "clock")
     build.inverter("late_pre", "delayed", "late_bar", max(late / TAPER, NFET_W_MIN_UM),
                    max(P_TO_N * late / TAPER, NFET_W_MIN_UM), logic.l_um, "clock")
     build.inverter("late_driver", "late_bar", GATE_INPUT, late, P_TO_N * late, generator.late_l_um, "clock")
 
     # Hold starts two gate delays after the later of the two edges and ends as soon as clk rises.
-    build.inverter("hold_input_1", GATE_INPUT, "hold_input_bar", DELAY * logic.wn_um, DELAY * logic.wp_um,
+    build.inverter("hold_input_1", GATE_INPUT, "hold_input_bar", START * logic.wn_um, START * logic.wp_um,
                    logic.l_um, "logic")
-    build.inverter("hold_input_2", "hold_input_bar", "hold_input", DELAY * logic.wn_um, DELAY * logic.wp_um,
+    build.inverter("hold_input_2", "hold_input_bar", "hold_input", START * logic.wn_um, START * logic.wp_um,
                    logic.l_um, "logic")
-    build.inverter("hold_vcm_1", GATE_VCM, "hold_vcm_bar", DELAY * logic.wn_um, DELAY * logic.wp_um,
+    build.inverter("hold_vcm_1", GATE_VCM, "hold_vcm_bar", START * logic.wn_um, START * logic.wp_um,
                    logic.l_um, "logic")
-    build.inverter("hold_vcm_2", "hold_vcm_bar", "hold_vcm", DELAY * logic.wn_um, DELAY * logic.wp_um,
+    build.inverter("hold_vcm_2", "hold_vcm_bar", "hold_vcm", START * logic.wn_um, START * logic.wp_um,
                    logic.l_um, "logic")
-    build.nor("hold", ["clk", "hold_input", "hold_vcm"], "hold", 2 * P_TO_N * logic.wn_um, 2 * P_TO_N * 3 * logic.wp_um,
-              logic.l_um, "logic")
+    build.nor("hold", ["clk", "hold_input", "hold_vcm"], "hold", HOLD_NOR * logic.wn_um,
+              HOLD_NOR * 3 * logic.wp_um, logic.l_um, "logic")
     build.inverter("hold_bar", "hold", "hold_bar", HOLD * logic.wn_um, HOLD * logic.wp_um, logic.l_um, "logic")
 
 
@@ -115,7 +126,7 @@ def _side(build, side):
     nets = SIDES[side]
     top = nets["top"]
     inputs = input_switch_widths(design)
-    drivers = scaled_widths(design.bit_driver.w_um)
+    drivers = {bit: max(width, DRIVER_MIN_UM) for bit, width in scaled_widths(design.bit_driver.w_um).items()}
     unit = design.unit_cap
 
     for group, units in BIT_UNITS.items():
@@ -142,7 +153,7 @@ def _side(build, side):
         build.nor(f"down_{side}_{group}", ["hold_bar", bit], f"down_{side}_{group}",
                   logic.wn_um, DRIVE * P_TO_N * logic.wp_um, logic.l_um, "logic")
         build.transistor("nfet_01v8", f"up_{side}_{group}", bottom, f"up_{side}_{group}", "vrefp",
-                         drivers[group], design.bit_driver.l_um, "bit driver")
+                         UP * drivers[group], design.bit_driver.l_um, "bit driver")
         build.transistor("nfet_01v8", f"down_{side}_{group}", bottom, f"down_{side}_{group}", "vrefn",
                          drivers[group], design.bit_driver.l_um, "bit driver")
 

@@ -10,6 +10,7 @@ CHECK = ROOT / "tools" / "centroid.py"
 WRITER = ROOT / "tests" / "cases" / "centroid_layouts.py"
 PLACEMENT = ROOT / "layout" / "cdac_placement.txt"
 CDAC = ROOT / "build" / "gds" / "cdac.gds"
+SAMPLER = ROOT / "build" / "gds" / "sampler.gds"
 
 UNITS = {"b7": 128, "b6": 64, "b5": 32, "b4": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1, "term": 1}
 
@@ -324,6 +325,15 @@ def test_built_cdac_passes():
     if not CDAC.is_file():
         pytest.fail(f"no {CDAC.relative_to(ROOT)}; run make build first")
     result = run(CDAC, "--cell", "cdac")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1] == "centroid: pass"
+
+
+def test_built_sampler_passes():
+    if not SAMPLER.is_file():
+        pytest.fail(f"no {SAMPLER.relative_to(ROOT)}; run make build first")
+    # the array as the sampler's GDS holds it
+    result = run(SAMPLER, "--cell", "cdac")
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines()[-1] == "centroid: pass"
 

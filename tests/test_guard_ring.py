@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "tools" / "guard_ring.py"
 WRITER = ROOT / "tests" / "cases" / "guard_ring_layouts.py"
 CDAC = ROOT / "build" / "gds" / "cdac.gds"
+SAMPLER = ROOT / "build" / "gds" / "sampler.gds"
 
 TAP = "guard ring: the p+ tap ring is open or missing"
 LI1 = "guard ring: li1 does not close over the tap ring"
@@ -123,5 +124,14 @@ def test_built_cdac_passes():
     if not CDAC.is_file():
         pytest.fail(f"no {CDAC.relative_to(ROOT)}; run make build first")
     result = run(CDAC, "--cell", "cdac")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1] == "guard ring: pass"
+
+
+def test_built_sampler_passes():
+    if not SAMPLER.is_file():
+        pytest.fail(f"no {SAMPLER.relative_to(ROOT)}; run make build first")
+    # one ring around the whole block
+    result = run(SAMPLER, "--cell", "sampler")
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines()[-1] == "guard ring: pass"
