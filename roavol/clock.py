@@ -1,7 +1,7 @@
 """Sizing of the clock generator for the design file's fall time and skew at tt.
 
 The strength W/L of each edge's final driver sets its fall time and the
-channel length of the two delay stages sets the skew. A driver is made weaker
+channel length of the first delay stage sets the skew. A driver is made weaker
 by narrowing it to the minimum width and then by lengthening it. Each is found
 by the secant method on the clock bench, run on the whole sampler's netlist
 with the wiring capacitance of its layout on each inner net, so that every

@@ -41,7 +41,8 @@ DRIVE = 4
 DRIVER_MIN_UM = 4.0
 
 # A driver to vrefp has its source at 0.6 V, where the body effect leaves it a
-# third of the overdrive of a driver to vrefn, so it is drawn this much wider.
+# third to a half of the overdrive of a driver to vrefn, so it is drawn this
+# much wider.
 UP = 3
 
 

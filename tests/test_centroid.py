@@ -321,19 +321,12 @@ def test_several_top_cells_need_a_cell(tmp_path):
     assert "2 top cells" in result.stderr
 
 
-def test_built_cdac_passes():
-    if not CDAC.is_file():
-        pytest.fail(f"no {CDAC.relative_to(ROOT)}; run make build first")
-    result = run(CDAC, "--cell", "cdac")
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.splitlines()[-1] == "centroid: pass"
-
-
-def test_built_sampler_passes():
-    if not SAMPLER.is_file():
-        pytest.fail(f"no {SAMPLER.relative_to(ROOT)}; run make build first")
-    # the array as the sampler's GDS holds it
-    result = run(SAMPLER, "--cell", "cdac")
+# the array alone and as the sampler's GDS holds it
+@pytest.mark.parametrize("gds, cell", [(CDAC, "cdac"), (SAMPLER, "cdac")])
+def test_built_cell_passes(gds, cell):
+    if not gds.is_file():
+        pytest.fail(f"no {gds.relative_to(ROOT)}; run make build first")
+    result = run(gds, "--cell", cell)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines()[-1] == "centroid: pass"
 

@@ -120,18 +120,11 @@ def test_bad_arguments_fail(layouts):
     assert result.returncode == 2
 
 
-def test_built_cdac_passes():
-    if not CDAC.is_file():
-        pytest.fail(f"no {CDAC.relative_to(ROOT)}; run make build first")
-    result = run(CDAC, "--cell", "cdac")
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.splitlines()[-1] == "guard ring: pass"
-
-
-def test_built_sampler_passes():
-    if not SAMPLER.is_file():
-        pytest.fail(f"no {SAMPLER.relative_to(ROOT)}; run make build first")
-    # one ring around the whole block
-    result = run(SAMPLER, "--cell", "sampler")
+# the array's ring and the one around the whole block
+@pytest.mark.parametrize("gds, cell", [(CDAC, "cdac"), (SAMPLER, "sampler")])
+def test_built_cell_passes(gds, cell):
+    if not gds.is_file():
+        pytest.fail(f"no {gds.relative_to(ROOT)}; run make build first")
+    result = run(gds, "--cell", cell)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines()[-1] == "guard ring: pass"
