@@ -886,9 +886,10 @@ row starting with 'tool:' for it.
 Time in CI
 ----------
 
-``env HOME= CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 6c569ec took 1305 s in
-all. The bench times are the spans of each bench's run folders, in which signoff runs two corners
-side by side.
+``env HOME= CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit cea4f24, with the
+sampler judged on its "c" extraction, took 2325 s in all. The bench times are the spans of each
+bench's run folders, in which signoff runs two corners side by side, and the fault times the spans
+of each fault's folder, two faults side by side.
 
 .. list-table::
    :header-rows: 1
@@ -897,33 +898,48 @@ side by side.
      - time (s)
      - budget of the plan (s)
    * - venv and build
-     - 36
+     - 50
      - 300
    * - make test
-     - 331
+     - 422
      - 300
    * - signoff drc, lvs, pex and the rest
-     - 14
+     - 33
      - 600
    * - signoff spec
-     - 638
+     - 1308
      - 1200
    * - of which tone, twotone, track
-     - 102, 190, 17
+     - 205, 353, 21
      - 
    * - of which noise
-     - 293
+     - 603
      - 
    * - of which pedestal with its 40 mismatch samples
-     - 61
+     - 164
+     - 
+   * - of which setup
+     - 34
      - 
    * - signoff faults
-     - 299
+     - 543
      - 900
+   * - of which clock_order_distortion and input_switch_quarter_sfdr, the tone bench at eight
+       corners
+     - 315, 310
+     - 
+   * - of which clock_order_pedestal, the pedestal's 40 samples
+     - 204
+     - 
+   * - of which input_switch_quarter_bandwidth, cut_spacing, open_bottom_plate and
+       open_bottom_plate_sampler
+     - 35, 26, 13, 10
+     - 
    * - total
-     - 1305
+     - 2325
      - 3300
 
-make test runs over its budget by 31 s. Its ngspice cases, the linear-switch noise run and the
-pedestal runs among them, run one after another on one core.
+make test and signoff spec run over their budgets by 122 s and 108 s, and the whole run stays
+within the plan's 3300 s and the 60 minutes of CI. make test runs its ngspice cases one after
+another on one core.
 
