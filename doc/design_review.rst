@@ -477,7 +477,7 @@ sampler, Figures.
        scaled to res_high and 125 C without them
    * - A5
      - A5, the clock-order fault on the extracted netlist
-     - edge_gap_ps reads -220.2 ps at ss_cold and every run completes
+     - edge_gap_ps reads -220.3 ps at ss_cold and every run completes
    * - A6
      - A6, the tone bench at tt with and without an .ic on the top plates
      - 71.0024 dB in both
@@ -517,8 +517,8 @@ reviewer's cases in the project's words, and the last column says what was done.
      - Drive the first code at both ends of the swing and judge topp minus topn against a fraction
        of a step.
      - Done. The bench drives dp = 1000 0000 and dn = 0111 1111 in both polarities and reads the
-       top plates within 0.5 mV. It read 2469 ps at ss_hot until the drivers to vrefp were drawn
-       three times wider.
+       top plates within 0.5 mV. It read 2469 ps at ss_hot on the annotated schematic until the
+       drivers to vrefp were drawn three times wider.
    * - E2
      - high
      - The set-up and the edges are read on "c", which has no resistance in the drivers, the gate

@@ -258,7 +258,7 @@ Every figure below was taken on the layout of this document's commit.
    * - A5
      - the fault clock_order_distortion of ``signoff run``, which runs the tone bench on the
        extracted netlist of the patched layout
-     - edge_gap_ps from -220.2 at ss_cold to -109.8 at ff_cold, every run complete
+     - edge_gap_ps from -220.3 at ss_cold to -109.5 at ff_cold, every run complete
    * - A6
      - ``signoff sim`` of the tone bench at tt, as committed and with ``.ic v(topp)=0.4
        v(topn)=0.4`` added
@@ -372,22 +372,25 @@ at tt read -0.317 and -0.269 mV on the schematic and -1.208 and -1.175 mV after 
      - 49.8 / 64.6
      - 47.8 / 61.4
      - 45.0 / 57.2
+     - 46.1 / 58.2
 
 The extraction lowers SFDR by 1.9 to 2.7 dB at every corner but ff_cold and bandwidth by 17 to
-23 %, and it adds 0.7 to 1.1 mV of differential pedestal. The pedestal comes mostly from gate_vcm, which couples
-4.34 fF to topp and 3.28 fF to topn. Noise falls, because the fringe of each unit adds to the
-sampling capacitance.
+23 %, and it adds 0.7 to 1.1 mV of differential pedestal. gate_vcm couples 4.34 fF to topp and
+3.28 fF to topn, and that difference, swung by about 1 V onto the 1.3 pF of one side, gives about
+0.8 mV of it. Noise falls by 15 to 23 %, which the units' fringe capacitance, about a fifth of each
+bit's capacitance in the extraction, explains only in part.
 
 Faults
 ------
 
 open_bottom_plate_sampler leaves out the via that drops the track of bottom_n_b3 onto its bus, and
-lvs of the sampler catches it. The quarter-width input switch fails sfdr at ss_cold (42.44 dB)
-and bandwidth at every corner but one (176.2 MHz at ss_hot). The reversed clock order feeds the
-delay stages to the Vcm switches' pre-driver, so each driver keeps its own load. On the extraction it
-reads an edge gap of -220.2 ps at ss_cold, which the project's edge-order test catches, but SFDR
-stays at 54.22 dB at ss_cold against 54.15 dB for the clean design, and the pedestal row passes. This is the symmetry of design
-review R1, and both entries stay listed as misses.
+lvs of the sampler catches it. The quarter-width input switch fails sfdr at ss_cold (42.44 dB) and
+bandwidth at every corner but one (176.2 MHz at ss_hot). The reversed clock order feeds the delay
+stages to the Vcm switches' pre-driver, so each driver keeps its own load. The project's edge-order
+test catches it on the schematic, and on the extraction the tone bench reads an edge gap of
+-220.3 ps at ss_cold. SFDR stays at 54.22 dB at ss_cold against 54.15 dB for the clean design, and
+the pedestal row passes. This is the symmetry of design review R1, and both entries stay listed as
+misses.
 
 State of the sign-off
 ---------------------
@@ -395,4 +398,5 @@ State of the sign-off
 The sampler passes drc, lvs and pex, and every row of the specification holds at the eight corners
 on its extraction. The area is 29322 um2 against the stretch row's 20000 um2, and SFDR misses the
 60 dB stretch at ss_cold and ss_hot. The top-plate path is over its budget in "rc", where most of
-it is the switches' contacts (A1, A3).
+it is the switches' contacts (A1, A3). The set-up row holds in "c" but reads 2145 ps at ss_hot in
+"rc", which the pending list holds.
