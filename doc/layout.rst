@@ -149,7 +149,7 @@ the annotated schematic.
 The design file's input switch was widened from the sizer's 27.15 um to 35 um. The extracted
 layout read a bandwidth of 449.9 MHz at ss_hot against the row's 500 MHz, because the sizer's
 bandwidth model leaves out the bottom plates' wiring. 33 um read 515.7 MHz and 38 um 568.4 MHz in one track run
-each at ss_hot.
+each at ss_hot, on the layout before the drivers to vrefp were widened.
 
 Set-up
 ~~~~~~
@@ -198,11 +198,11 @@ Extraction modes
      - reason
    * - input_switch_msb, vcm_switch, cross_switch
      - "rc"
-     - under 5
+     - within the 7 to 10 s of pex for all six cells in CI
      - contact and wiring resistance of the characterised switches
    * - unitcap, cdac
      - "c"
-     - under 5
+     - within the same 7 s
      - no MOS in the cell
    * - sampler
      - "c"

@@ -31,7 +31,7 @@ class ClockError(RuntimeError):
     pass
 
 
-def netlist(design, folder, table=None) -> str:
+def netlist(design, folder) -> str:
     """The sampler's netlist for a design, drawn and netlisted as the build does, with its wiring capacitance."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -41,7 +41,7 @@ def netlist(design, folder, table=None) -> str:
     if result.returncode != 0:
         raise ClockError(f"tools/netlist.sh failed: {result.stderr.strip()}")
     try:
-        return wiring.annotate((folder / "sampler.spice").read_text(), wiring.load(WIRING) if table is None else table)
+        return wiring.annotate((folder / "sampler.spice").read_text(), wiring.load(WIRING))
     except wiring.WiringError as error:
         raise ClockError(str(error)) from None
 
