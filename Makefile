@@ -2,6 +2,7 @@
 CELLS := unitcap input_switch_msb vcm_switch cross_switch cdac sampler
 SCHEMATICS := $(CELLS)
 PYTHON := .venv/bin/python
+TEST_WORKERS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all build schematics netlists layouts placement extracted sampler-views bench-parameters devices sizing-corners cdac-weights cdac-picture study signoff test venv clean
@@ -99,8 +100,9 @@ study: .venv/installed
 signoff: build
 	signoff run signoff/sampler.toml
 
+# Tests on two workers, each with its own run folders under build/test
 test: .venv/installed
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --basetemp=build/test
 
 clean:
 	rm -rf build

@@ -296,7 +296,10 @@ Specification after extraction
 Each row at the eight corners, on the schematic of ``signoff run CONFIG --only spec``, where CONFIG
 is signoff/sampler.toml with the sampler's layout left out, and on the "c" extraction of ``signoff
 run signoff/sampler.toml``. The locked pedestal row's mean less and plus 3 sigma over its 40 samples
-at tt read -0.317 and -0.269 mV on the schematic and -1.208 and -1.175 mV after extraction.
+at tt read -0.317 and -0.269 mV on the schematic and -1.208 and -1.175 mV after extraction. The
+pedestal figures of this section were read at zero input, before the pedestal bench read three
+input levels. At three levels the row reads -1.478 and -1.429 mV after extraction, and
+pedestal_corners -1.554 mV at worst, at ff_cold (``signoff sim signoff/sampler.toml pedestal``).
 
 .. list-table:: Rows at the eight corners, schematic / extraction
    :header-rows: 1

@@ -94,6 +94,13 @@ the design file. A driver weaker than the minimum width allows
 is lengthened. The fall time is taken from 90 % to 10 % of the supply and the skew between the
 half-supply crossings of the two gates.
 
+At a fall of 80 ps the bench's stop time can land on ngspice's step grid, and the last step is then
+a rounding remainder of about 1e-22 s, on which ngspice stops or prints the last time twice. A run
+that fails is therefore repeated once with the stop half a step later. Two points inside the
+sizer's bounds that had stopped there, tests/cases/design_clock_short_fall_wide_input.json and
+design_clock_short_fall_narrow_input.json, now size to within 3 % of their 80 ps falls and their
+skews in test_clock.py.
+
 .. list-table:: Clock generator of the design point
    :header-rows: 1
 
@@ -224,12 +231,16 @@ The points of the record lie at the ends of the sources' hold steps. There, the 
 single-pole loop only (T / tau)^2 / 12 of the variance, under 0.5 % for the fastest loop at ff_cold,
 whereas the mean over the whole step would lose about T / (3 tau), 8 %.
 
-The pedestal bench (benches/pedestal.sp) makes one sampling event with both inputs at the common mode
-and the tone bench's timing and readout. It prints ped_mv, topp minus topn after the readout, signed.
-It fails when hold never rises, because the readout has then not happened. A second run of the same
-sample holds vrefn at the input's common mode, so that the bottom plates return to the level at which
-they were sampled. Its top plates' common mode less vcm is cm_step_mv, the common-mode step that the
-switches' charge leaves on the top plates.
+The pedestal bench (benches/pedestal.sp) makes one sampling event at each of -0.4, 0 and +0.4 V
+differential input, in one ngspice process, with the tone bench's timing. The readout sets every bit
+of the side whose input is high and clears the other side's. vrefn sits at the low input and vrefp
+is 256/255 of the swing above it, so that each side's DAC level, with the terminating unit at vrefn,
+equals its sampled input. The top plates then return to vcm but for the switches' charge, whatever
+the charge-sharing gain. The bench prints topp minus topn after the readout at each level as
+ped_fs_minus_mv, ped_zero_mv and ped_fs_plus_mv, and the post script roavol.pedestal prints ped_mv,
+the signed reading of largest magnitude, which the rows judge. The bench fails when hold never
+rises, because the readout has then not happened. At zero input the top plates' common mode less
+vcm is cm_step_mv, the common-mode step that the switches' charge leaves on the top plates.
 
 Results at the eight corners
 ----------------------------
@@ -382,7 +393,8 @@ other corners.
 
 The twotone, noise and pedestal figures come from ``signoff sim signoff/sampler.toml twotone``,
 ``... noise`` and ``... pedestal --samples 0`` on the design point. The pedestal row's 40 mismatch
-samples follow in their own table.
+samples follow in their own table. These pedestal figures were read at zero input only, with the
+bottom plates read out at vrefn = 0.2 V, before the bench read three levels.
 
 .. list-table:: Twotone (N = 32), noise and pedestal benches
    :header-rows: 1
@@ -559,7 +571,7 @@ Checks of the benches
      - pass
    * - pedestal against a known charge
      - test_pedestal.py at tt, a charge of 20 fC and of -20 fC put on topp after hold has risen
-     - the reading moves by Q / (C + Cp) with Cp within 5 % of C, read as 1.3 %
+     - the reading at each of the three levels moves by Q / (C + Cp) with Cp within 5 % of C
 
 The linear-switch floor of the plan was run for the single switch of the fall-time study, not for
 the whole sampler. The step and tracking checks above stand in for it here.
@@ -638,6 +650,45 @@ With the Vcm switch opening last, the common-mode step turns from -14.0 to +7.7 
 pedestal stays near zero by symmetry, and its spread over mismatch grows six times but stays two
 orders of magnitude inside the 2 mV bound. The fault clock_order_pedestal, which fails
 spec:pedestal/schematic, is therefore a listed miss, as design review R1 foresaw.
+
+The plan expects the reversed order to leave about 3 mV a side at full-scale input, so the bench
+now reads three levels. The next table holds the "c" extraction at tt, the clean design from
+``signoff sim signoff/sampler.toml pedestal`` and the reversed order from ``signoff sim
+signoff/sampler.toml pedestal --corner tt`` in a copy with tests/faults/clock_order.patch applied
+and ``make sampler-views layouts`` run. The row figure is the mean less and plus 3 sigma of ped_mv
+over the 40 samples.
+
+.. list-table:: Pedestal at three input levels, tt, "c" extraction
+   :header-rows: 1
+
+   * - figure
+     - clean
+     - reversed
+   * - ped_fs_minus_mv
+     - -1.456
+     - -1.565
+   * - ped_zero_mv
+     - -0.988
+     - -0.999
+   * - ped_fs_plus_mv
+     - -0.516
+     - -0.453
+   * - ped_mv over 40 samples, mean - 3 sigma and mean + 3 sigma
+     - -1.478 and -1.429
+     - -1.719 and -1.396
+   * - cm_step_mv
+     - -20.11
+     - -11.24
+
+The reversed order moves the full-scale readings by 0.11 mV at most, far from the plan's 3 mV, and
+the row passes, so clock_order_pedestal stays a listed miss. We expect that most of the input
+switches' channel charge leaves through the input, since their gate falls over about 100 ps and the
+source has about 32 ohm, but no separate run has isolated it. The clean
+design's readings fall by 0.47 mV from the negative to the zero level and again to the positive
+level, so the level-dependent part is nearly odd in the input and acts as a gain error of about
+0.12 %. On the schematic the same bench reads -1.009, 0.007 and 1.026 mV at tt
+(``signoff sim signoff/sampler.toml pedestal --corner tt --samples 0 --schematic``). The pedestal
+row holds at every corner, the farthest reading -1.554 mV at ff_cold.
 
 Noise at capacitance low and 125 C
 ----------------------------------

@@ -55,11 +55,35 @@ def parameters(design) -> dict:
 def measure(design, folder, corner=CORNER) -> dict:
     """Fall times, skew and edge gap of one design at one corner."""
     folder = Path(folder)
-    body = phase_step.with_parameters(BENCH.read_text().split("\n", 1)[1], parameters(design), BENCH.name)
     try:
-        text = phase_step.header(corner) + netlist(design, folder / "netlist") + body
-        stdout, _ = phase_step.simulate(text, folder, "clock")
-        return tone.clock_bench_figures(stdout, tone.read_edges(folder / "edges.txt"), corner)
+        deck = phase_step.header(corner) + netlist(design, folder / "netlist")
+    except phase_step.RunError as error:
+        raise ClockError(str(error)) from None
+    settings = parameters(design)
+    try:
+        return _run(deck, settings, folder, corner)
+    except ClockError as error:
+        first = error
+
+    # ngspice reaches the stop time by adding steps. Where the step grid lands
+    # on it, as at a fall of 80 ps, the last step is the rounding error of the
+    # sum, some 1e-22 s, on which ngspice stops with "timestep too small" or
+    # which wrdata prints as the time before it. The run is then repeated with
+    # the stop half a step later, off the grid. The steps before the old stop
+    # are the same in both runs.
+    later = dict(settings, stop=settings["stop"] + settings["maxstep"] / 2)
+    try:
+        return _run(deck, later, folder / "stop_off_grid", corner)
+    except ClockError as error:
+        raise ClockError(f"{first}; with the stop half a step later, at {later['stop'] * 1e12:g} ps: {error}") from None
+
+
+def _run(deck, settings, folder, corner) -> dict:
+    """The clock bench's figures from one run of the bench with the given stop and step."""
+    body = phase_step.with_parameters(BENCH.read_text().split("\n", 1)[1], settings, BENCH.name)
+    try:
+        stdout, _ = phase_step.simulate(deck + body, folder, "clock")
+        return tone.clock_bench_figures(stdout, tone.read_edges(Path(folder) / "edges.txt"), corner)
     except (phase_step.RunError, tone.ToneError) as error:
         raise ClockError(str(error)) from None
 

@@ -1,8 +1,11 @@
 """JSON files and printed values read with clear errors."""
 
+import argparse
 import json
 import math
+import os
 import re
+import sys
 import tomllib
 from pathlib import Path
 
@@ -86,3 +89,26 @@ def columns(path, names, error) -> numpy.ndarray:
     if not rows:
         raise error(f"{path} holds no rows")
     return numpy.array(rows)
+
+
+def log_script(name, description, reading, error, argv=None) -> int:
+    """Main of a post script that reads its run's run.log and prints the figures that reading gives.
+
+    reading returns each figure's name and its printed value. A missing
+    folder or log, or an error from reading, ends with status 2.
+    """
+    parser = argparse.ArgumentParser(prog=f"python -m roavol.{name}", description=description)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the run's folder, holding run.log (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        print(f"{name} error: the run's folder is needed (--folder or SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figures = reading(read_text(Path(args.folder) / "run.log", error))
+    except error as failure:
+        print(f"{name} error: {failure}", file=sys.stderr)
+        return 2
+    for figure, value in figures.items():
+        print(f"{figure} = {value}")
+    return 0

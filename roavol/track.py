@@ -1,9 +1,6 @@
 """Post script of the sampler's track bench: the least bandwidth over the input levels."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 from roavol import files
 
@@ -30,22 +27,7 @@ def least(text) -> dict:
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m roavol.track", description=__doc__)
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
-                        help="the run's folder, holding run.log (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    if not args.folder:
-        print("track error: the run's folder is needed (--folder or SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    log = Path(args.folder) / "run.log"
-    try:
-        text = files.read_text(log, TrackError)
-        result = least(text)
-    except TrackError as error:
-        print(f"track error: {error}", file=sys.stderr)
-        return 2
-    print(f"bw_mhz = {result['bw_mhz']:.4f}")
-    return 0
+    return files.log_script("track", __doc__, lambda text: {"bw_mhz": f"{least(text)['bw_mhz']:.4f}"}, TrackError, argv)
 
 
 if __name__ == "__main__":

@@ -254,3 +254,68 @@ def test_polish_moves_a_variable_to_where_its_row_binds(context, monkeypatch):
     # the halving rounds to the grid, so it may stop one step short of the bound
     fallen, _ = search.move(values, {}, "fall_ps", halvings=8)
     assert 114.0 <= fallen["fall_ps"] <= 115.0
+
+
+# staged evaluation with a stand-in for the model
+def cheap_predictions(context):
+    """Figures without distortion that meet every cheap row at each corner."""
+    figures = {"capacitance_f": 1e-12, "fall_ps": 100.0, "bw_mhz": 900.0, "vn_uvrms": 60.0, "ped_low_mv": -0.1,
+               "ped_high_mv": 0.1, "edge_gap_ps": 100.0, "common_mode": 0.5}
+    return {name: ({"capacitance_f": 1e-12, "vn_uvrms": 60.0} if entry.noise_only else dict(figures))
+            for name, entry in context.parameters.corners.items()}
+
+
+@pytest.mark.parametrize("sfdr, im3, failing, first_only, order", [
+    # first stage holds, a later corner misses
+    ({"sf_hot": 50.0}, {}, [("sfdr", "min", "sf_hot")], False, ["sf_hot", "ss_cold"]),
+    # first stage misses both rows, and the later corners are not run
+    ({"ss_hot": 50.0}, {"ss_hot": -40.0}, [("sfdr", "min", "ss_hot"), ("im3", "max", "ss_hot")], True,
+     ["ss_cold", "ss_hot"]),
+])
+def test_staged_evaluation_names_the_failing_rows(context, start, monkeypatch, sfdr, im3, failing, first_only, order):
+    ran = []
+
+    def distortion(job):
+        _, name, _, _, _ = job
+        ran.append(name)
+        return {"sfdr_db": sfdr.get(name, 70.0), "im3_dbc": im3.get(name, -80.0)}
+
+    monkeypatch.setattr(size, "predict_all", lambda point, context, distortion=True: cheap_predictions(context))
+    monkeypatch.setattr(size, "distortion_job", distortion)
+    search = size.Search(context, trials=1, report=lambda line: None)
+    checks, predictions = search.evaluate(start)
+    assert predictions is None
+    assert [(item.row, item.bound, item.corner) for item in checks if not item.passed] == failing
+    locked = [name for name, entry in context.parameters.corners.items() if not entry.noise_only]
+    assert sorted(ran) == sorted(["ss_cold", "ss_hot"] if first_only else locked)
+    assert search.order == order
+
+
+def test_staged_evaluation_of_a_point_that_holds(context, start, monkeypatch):
+    monkeypatch.setattr(size, "predict_all", lambda point, context, distortion=True: cheap_predictions(context))
+    monkeypatch.setattr(size, "distortion_job", lambda job: {"sfdr_db": 70.0, "im3_dbc": -80.0})
+    checks, predictions = size.Search(context, trials=1, report=lambda line: None).evaluate(start)
+    assert all(item.passed for item in checks)
+    assert predictions is not None
+    assert all("sfdr_db" in figures for figures in predictions.values() if "bw_mhz" in figures)
+
+
+def maximum_check(row, corner, value, required):
+    """A check of a maximum 100, past it by value - required in shares of the limit."""
+    return size.Check(row, "max", 100.0, required, corner, value)
+
+
+# The wide miss has the larger largest violation, 0.5 against 0.3, and the smaller least, -0.9 against -0.1.
+WIDE = [maximum_check("noise", "cap_low_hot", 150.0, 100.0), maximum_check("pedestal", "tt", 10.0, 100.0)]
+NARROW = [maximum_check("common_mode", "ss_cold", 130.0, 100.0), maximum_check("im3", "ss_hot", 90.0, 100.0)]
+
+
+@pytest.mark.parametrize("trials", [(WIDE, NARROW), (NARROW, WIDE)])
+def test_closest_point_has_the_least_largest_violation_in_either_order(context, monkeypatch, trials):
+    search = size.Search(context, trials=2, report=lambda line: None)
+    answers = iter(trials)
+    monkeypatch.setattr(search, "evaluate", lambda point: (next(answers), None))
+    with pytest.raises(size.SizeError, match="no point within the bounds") as error:
+        search.run()
+    assert "misses common_mode (max 100) at ss_cold: 130" in str(error.value)
+    assert "noise" not in str(error.value)

@@ -13,6 +13,7 @@ from roavol import files, phase_step, weights
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 KNOWN = CASES / "weights_known.spice"
+ENDED = CASES / "weights_end.spice"
 IDEAL = {"b7": 128, "b6": 64, "b5": 32, "b4": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1, "term": 1}
 CA = 2e-15
 DW = 0.15
@@ -67,6 +68,15 @@ def test_known_netlist_matches_hand_arithmetic():
     total = sum(read["farads"].values())
     assert close(total, KNOWN_TOTAL_FF * 1e-15)
     assert close(weights.gain(total, read["parasitic"]), KNOWN_GAIN)
+
+
+def test_end_after_ends_reads_as_the_known_netlist():
+    ended = weights.parse(ENDED.read_text(), ENDED.name)
+    assert ended == weights.parse(KNOWN.read_text(), KNOWN.name)
+    read = weights.weights(ended, CA, DW)
+    for bit in weights.BITS:
+        assert close(read["farads"][bit], KNOWN_FF[bit] * 1e-15)
+    assert close(read["parasitic"], KNOWN_PARASITIC_FF * 1e-15)
 
 
 def test_known_netlist_through_main(tmp_path, capsys):
@@ -153,10 +163,13 @@ def test_worst_takes_largest_magnitude_lowest_index(values, expected):
     ("weights_negative", "line 13: '-2e-16' is negative"),
     ("weights_not_finite", "line 13: '1e999' is not a finite number"),
     ("weights_unknown_device", "M0 is a device the reader does not know"),
+    ("weights_unknown_letter", "line 13: L0 is a device the reader does not know"),
     ("weights_unknown_subcircuit", "device 'sky130_fd_pr__nfet_01v8' of X9 is not sky130_fd_pr__cap_mim_m3_1"),
     ("weights_unknown_parameter", "'mult=2' of X4 is not w=, l= or m="),
     ("weights_between_bits", "X1 joins b7 and b6, not top to a bit net"),
     ("weights_no_ends", "no .ends line for cdac"),
+    ("weights_end_before_ends", r"line 13: '\.end' is not a line the reader understands"),
+    ("weights_after_end", r"line 15: 'C1 top vss 1e-15' comes after \.ends"),
     ("weights_no_mim", "no MIM device between top and a bit net"),
     ("weights_garbled", r"line 1: .* comes before any \.subckt"),
     ("weights_suffix", "w of X6: '1.35u' has a scale suffix"),

@@ -6,7 +6,7 @@ Roavol is the sampling front end of a 20 MS/s SAR ADC on SKY130, together with t
 
 ```
 make          # builds every netlist and layout from source, then runs signoff run signoff/sampler.toml
-make test     # runs the tests
+make test     # runs the tests on two workers (TEST_WORKERS=N for more)
 ```
 
 Both commands create the Python environment in .venv themselves. The distortion model of the paper is run from that environment, for example
@@ -39,7 +39,7 @@ The whole sampler is drawn in schematic from the design file. After a change of 
 
 The project needs `signoff`. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, which is the one list of unmet figures and unbuilt parts.
 
-The Python package roavol pins numpy, scipy, sympy, optuna, spicelib, matplotlib and pytest in pyproject.toml. Every pinned version is served by PyPI, so no substitute was needed.
+The Python package roavol pins numpy, scipy, sympy, optuna, spicelib, matplotlib, pytest and pytest-xdist in pyproject.toml. Every pinned version is served by PyPI, so no substitute was needed.
 
 ## Repository
 
