@@ -232,7 +232,8 @@ single-pole loop only (T / tau)^2 / 12 of the variance, under 0.5 % for the fast
 whereas the mean over the whole step would lose about T / (3 tau), 8 %.
 
 The pedestal bench (benches/pedestal.sp) makes one sampling event at each of -0.4, 0 and +0.4 V
-differential input, in one ngspice process, with the tone bench's timing. The readout sets every bit
+differential input, in one ngspice process, with the tone bench's track time and a readout of 3 ns.
+The readout sets every bit
 of the side whose input is high and clears the other side's. vrefn sits at the low input and vrefp
 is 256/255 of the swing above it, so that each side's DAC level, with the terminating unit at vrefn,
 equals its sampled input. The top plates then return to vcm but for the switches' charge, whatever
@@ -240,7 +241,10 @@ the charge-sharing gain. The bench prints topp minus topn after the readout at e
 ped_fs_minus_mv, ped_zero_mv and ped_fs_plus_mv, and the post script roavol.pedestal prints ped_mv,
 the signed reading of largest magnitude, which the rows judge. The bench fails when hold never
 rises, because the readout has then not happened. At zero input the top plates' common mode less
-vcm is cm_step_mv, the common-mode step that the switches' charge leaves on the top plates.
+vcm is cm_step_mv, the common-mode step that the switches' charge leaves on the top plates. The
+drivers to vrefp settle slowest, and at ss_hot on the "c" extraction an 8 ns readout read every
+level within 0.2 uV of the 3 ns one, in a run of the bench through roavol.phase_step with the
+readout set.
 
 Results at the eight corners
 ----------------------------
