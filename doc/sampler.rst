@@ -243,8 +243,9 @@ the signed reading of largest magnitude, which the rows judge. The bench fails w
 rises, because the readout has then not happened. At zero input the top plates' common mode less
 vcm is cm_step_mv, the common-mode step that the switches' charge leaves on the top plates. The
 drivers to vrefp settle slowest, and at ss_hot on the "c" extraction an 8 ns readout read every
-level within 0.2 uV of the 3 ns one, in a run of the bench through roavol.phase_step with the
-readout set.
+level within 0.2 uV of the 3 ns one. Both runs put the bench on build/extracted/sampler.spice with
+``phase_step.sampler_deck(bench, netlist, "ss_hot", {"readout": "8n"}, folder)`` and
+``phase_step.simulate``, and the 3 ns run read the same -1.2168 mV as signoff at ss_hot.
 
 Results at the eight corners
 ----------------------------

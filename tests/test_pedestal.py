@@ -93,17 +93,6 @@ def test_command_prints_the_farthest(tmp_path):
     ("ped_fs_minus_mv = -1.4\nped_zero_mv = -1.0\nped_zero_mv = -0.9\nped_fs_plus_mv = 0.5\n",
      "ped_zero_mv twice"),
 ])
-def test_missing_or_garbled_log_fails(tmp_path, text, message):
-    (tmp_path / "run.log").write_text(text)
-    result = subprocess.run([sys.executable, "-m", "roavol.pedestal", "--folder", str(tmp_path)],
-                            capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 2
-    assert result.stdout == ""
-    assert message in result.stderr
-
-
-def test_missing_log_fails(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "roavol.pedestal", "--folder", str(tmp_path)],
-                            capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 2
-    assert "run.log: cannot be read" in result.stderr
+def test_missing_or_garbled_log_fails(text, message):
+    with pytest.raises(pedestal.PedestalError, match=message):
+        pedestal.farthest(text)

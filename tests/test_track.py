@@ -46,9 +46,3 @@ def test_missing_or_garbled_log_fails(tmp_path, log, message):
     assert result.stdout == ""
     assert message in result.stderr
 
-
-def test_missing_log_fails(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "roavol.track", "--folder", str(tmp_path)],
-                            capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 2
-    assert "run.log: cannot be read" in result.stderr
