@@ -57,7 +57,7 @@ Ports
      - meaning
    * - inp, inn
      - in
-     - differential input
+     - differential input, driven from a low-impedance source
    * - vcm
      - in
      - top-plate common mode
@@ -113,11 +113,13 @@ skews in test_clock.py.
    * - delay inverters
      - 0.42/0.325
 
-The bit drivers are off while tracking and follow dp and dn in hold. Hold is a NOR of clk and of
-both gate lines, each delayed by two inverters, so the drivers turn on two gate delays after the
-later of the two edges and turn off as soon as clk rises. Each bit has an inverter on its input and
-two NOR gates of hold_bar, one for the line to vrefp and one for the line to vrefn. A test runs the
-operating points with clk high and low and checks the driver lines.
+The bit drivers follow dp and dn in hold. Hold is a NOR of clk and of both gate lines, each delayed
+by two inverters, so the drivers turn on two gate delays after the later of the two edges. When clk
+rises they turn off through the hold NOR and the bit NOR gates, which is later than the input
+switches turn on, so each track begins with a short current from the references through the bottom
+plates into the inputs. Each bit has an inverter on its input and two NOR gates of hold_bar, one for
+the line to vrefp and one for the line to vrefn. A test runs the operating points with clk high and
+low and checks the driver lines.
 
 Views
 -----
@@ -161,6 +163,11 @@ top-plate budget sits in series with the input rather than between the grid and 
 which charges it to the whole loop. Magic's "rc" extraction of the 30 um MSB switch adds 14.2 ohm at
 tt and 0.4 V over the "c" one (Sampler cells, on-resistance), against 16.7 ohm from the lump's
 figure at that width, so the lump is on the safe side.
+
+The inputs are driven from ideal sources, and the bandwidth row is met with that drive. A source's
+resistance adds to the series resistance of each input and lowers the bandwidth. Driven from a 50
+ohm system terminated at the pins (25 ohm a side), the sampler misses the row at ss_hot at the ends
+of the swing.
 
 The tone bench (benches/tone.sp) is the phase-step method of the paper on track-and-hold distortion
 (Yu, Sen and Leung), section V-A. Each of N runs tracks a tone at fin = fs (1 + k / N) with fs = 20

@@ -141,7 +141,7 @@ def _side(build, side):
         build.transistor("nfet_01v8", f"input_{side}_{group}", bottom, GATE_INPUT, nets["input"],
                          inputs[group], design.input_switch.l_um, "input switch")
 
-        # bit drivers, off while tracking
+        # bit drivers
         if group == "term":
             build.transistor("nfet_01v8", f"down_{side}_{group}", bottom, "hold", "vrefn",
                              drivers[group], design.bit_driver.l_um, "bit driver")
