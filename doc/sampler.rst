@@ -167,7 +167,7 @@ figure at that width, so the lump is on the safe side.
 The inputs are driven from ideal sources, and the bandwidth row is met with that drive. A source's
 resistance adds to the series resistance of each input and lowers the bandwidth. Driven from a 50
 ohm system terminated at the pins (25 ohm a side), the sampler misses the row at ss_hot at the ends
-of the swing.
+of the swing. The track bench at ss_hot with 25 ohm more in each rtrunk reads 441 MHz there.
 
 The tone bench (benches/tone.sp) is the phase-step method of the paper on track-and-hold distortion
 (Yu, Sen and Leung), section V-A. Each of N runs tracks a tone at fin = fs (1 + k / N) with fs = 20
