@@ -100,8 +100,9 @@ study: .venv/installed
 signoff: build
 	signoff run signoff/sampler.toml
 
-# Tests on two workers, each with its own run folders under build/test
-test: .venv/installed
+# Tests on two workers, each with its own run folders under build/test, after
+# the build whose layouts and extractions the tests read
+test: .venv/installed build
 	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --basetemp=build/test
 
 clean:
